@@ -1,0 +1,160 @@
+* pl_comp bench: trip point, trim step and range, half step, decision time, current
+* The comparator alone, strobed by a 28 MHz clock (0.1 ns edges, high 17.76 ns = evaluate),
+* inputs from ideal sources at 0.5 V common mode, trim and half from logic-level sources.
+* Trip points by bisection: each trial is one strobe from the reset state at a fixed
+* differential input vd; outp read at the end of the high phase. 13 halvings of +-80 mV
+* give 0.02 mV. Figures (mV, ns, uA):
+*   vos_mv       trip point at code 16, half 0 (untrimmed offset; outp = 1 above it)
+*   k_mv         trim step around the centre, (trip(17) - trip(15)) / 2
+*   kmsb_mv      the carry step into the MSB, trip(16) - trip(15) (the largest binary step)
+*   range_lo_mv  trip(0) - trip(16);   range_hi_mv  trip(31) - trip(16)
+*   half_mv      trip(16, half 1) - trip(16, half 0)   (about -k/2)
+*   range_min_mv the smaller of -range_lo_mv and range_hi_mv
+*   tdec_ns      clk rise to rdy rise, 1 mV overdrive, the worse of the two signs, each
+*                decision flipping the latch
+*   lead_ns      outp/outn edge before the rdy edge, the smallest over those strobes (R7)
+*   nrdy_err     rising rdy edges minus strobes in that run (0: one clean edge a strobe)
+*   i_avg_ua     average VDD current over 8 strobes at 28 MHz (1 mV overdrive, alternating)
+*   nfail        bisection trials whose transient stopped early (must be 0; ngspice also logs it)
+
+.options method=gear reltol=1e-4
+vdd vdd 0 {vdd}
+vss vss 0 0
+vclk clk 0 pulse(0 {vdd} 2n 0.1n 0.1n 17.757n 35.714n)
+* differential input: vd (dc, set by the search) plus en x va (alternating +-1 mV, changed in
+* the reset phase, for the timing and current run)
+vd vd 0 dc 0
+va va 0 dc 0 pulse(-1m 1m 28n 0.1n 0.1n 35.614n 71.428n)
+ven en 0 dc 0
+binp inp 0 v=0.5+0.5*(v(vd)+v(en)*v(va))
+binn inn 0 v=0.5-0.5*(v(vd)+v(en)*v(va))
+* trim code and half as 0/1 controls scaled to logic levels
+vc4 c4 0 dc 1
+vc3 c3 0 dc 0
+vc2 c2 0 dc 0
+vc1 c1 0 dc 0
+vc0 c0 0 dc 0
+vch ch 0 dc 0
+bt4 trim4 0 v=v(c4)*v(vdd)
+bt3 trim3 0 v=v(c3)*v(vdd)
+bt2 trim2 0 v=v(c2)*v(vdd)
+bt1 trim1 0 v=v(c1)*v(vdd)
+bt0 trim0 0 v=v(c0)*v(vdd)
+bth half 0 v=v(ch)*v(vdd)
+xdut inp inn clk trim4 trim3 trim2 trim1 trim0 half outp outn rdy vdd vss pl_comp
+* wire and controller-input load estimates
+cop outp 0 5f
+con outn 0 5f
+crd rdy 0 5f
+* the output latch starts in a defined state (outp = 0)
+.ic v(xdut.q)=0 v(xdut.qb)={vdd}
+
+.control
+set noaskquit
+save v(outp)
+setplot const
+let nfail = 0
+* cases: codes, halves
+compose codes values 16 15 17 0 31 16
+compose halves values 0 0 0 0 0 1
+let trips = vector(6)
+let ic = 0
+while ic < 6
+  let code = codes[ic]
+  alter vc4 dc = floor(code/16)
+  alter vc3 dc = floor(code/8) - 2*floor(code/16)
+  alter vc2 dc = floor(code/4) - 2*floor(code/8)
+  alter vc1 dc = floor(code/2) - 2*floor(code/4)
+  alter vc0 dc = code - 2*floor(code/2)
+  alter vch dc = halves[ic]
+  let lo = -0.08
+  let hi = 0.08
+  let it = 0
+  while it < 13
+    let mid = (lo + hi)/2
+    alter vd dc = mid
+    tran 0.05n 19.5n
+    let vo = v(outp)[length(v(outp))-1]
+    if time[length(time)-1] < 19e-9
+      let nfail = nfail + 1
+    end
+    set vos = "$&vo"
+    set tp = $curplot
+    setplot const
+    destroy $tp
+    if $vos > 0.5
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let it = it + 1
+  end
+  let trips[ic] = (lo + hi)/2
+  let ic = ic + 1
+end
+let vos_mv = 1e3*trips[0]
+let k_mv = 1e3*(trips[2] - trips[1])/2
+let kmsb_mv = 1e3*(trips[0] - trips[1])
+let range_lo_mv = 1e3*(trips[3] - trips[0])
+let range_hi_mv = 1e3*(trips[4] - trips[0])
+let half_mv = 1e3*(trips[5] - trips[0])
+* the smaller side of the trim range (15 steps down, 15 up)
+let range_min_mv = -range_lo_mv
+if range_hi_mv < range_min_mv
+  let range_min_mv = range_hi_mv
+end
+
+* timing and current: code 16, half 0, input at the trip point +-1 mV, alternating each
+* strobe (every decision flips the latch), 10 strobes
+alter vc4 dc = 1
+alter vc3 dc = 0
+alter vc2 dc = 0
+alter vc1 dc = 0
+alter vc0 dc = 0
+alter vch dc = 0
+alter vd dc = trips[0]
+alter ven dc = 1
+save v(outp) v(outn) v(rdy) v(clk) i(vdd)
+tran 10p 358n
+* strobes 2..9 (rises at 2 + 35.714 n), skip the first (from the initial latch state)
+let tmax = 0
+let leadmin = 1
+let n = 2
+while n < 10
+  meas tran tr when v(clk)=0.5 rise=$&n
+  meas tran trdy when v(rdy)=0.5 rise=$&n
+  let td = trdy - tr
+  if td > tmax
+    let tmax = td
+  end
+  let n = n + 1
+end
+let tdec_ns = 1e9*tmax
+* outp/outn edges (each strobe flips them) before rdy: strobe 2 outp rises, 3 outn rises...
+meas tran tp2 when v(outp)=0.5 rise=1 td=36n
+meas tran tr2 when v(rdy)=0.5 rise=2
+meas tran tn3 when v(outn)=0.5 rise=1 td=72n
+meas tran tr3 when v(rdy)=0.5 rise=3
+let lead_ns = 1e9*min(tr2 - tp2, tr3 - tn3)
+* rdy edges: count rising crossings of 0.5 V against the 10 strobes
+let rr = v(rdy) gt 0.5
+let nn = length(rr)
+let dr = rr[1,nn-1] - rr[0,nn-2]
+let nup = mean(dr gt 0.5)*(nn-1)
+let nrdy_err = nup - 10
+meas tran iavg avg i(vdd) from=37.714n to=323.43n
+let i_avg_ua = -1e6*iavg
+print vos_mv
+print nfail
+print k_mv
+print kmsb_mv
+print range_lo_mv
+print range_hi_mv
+print half_mv
+print range_min_mv
+print tdec_ns
+print lead_ns
+print nrdy_err
+print i_avg_ua
+.endc
+.end

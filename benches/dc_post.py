@@ -1,0 +1,51 @@
+"""Post script of the dc bench: the best-fit line through the six (input, code) points.
+
+Reads the deck's printed lines (vinN, codeN, drdy1, drdy6) from $SIGNOFF_DIR/run.log and prints
+inl_lsb, gain_error_pct and offset_error_lsb as specification.md, section 3 ("Six DC inputs")
+defines them, with python/paced_ladder/measure.py. Exits non-zero when a value is missing or drdy was
+not high where a code was read.
+"""
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
+from paced_ladder import measure  # noqa: E402
+
+NUM = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+
+
+def read_values(path):
+    vals = {}
+    with open(path, errors="replace") as fh:
+        for line in fh:
+            m = re.match(r"^\s*(?:\w+\.)?(\w+)\s*=\s*" + NUM + r"\s*$", line)
+            if m:
+                vals[m.group(1)] = float(m.group(2))
+    return vals
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    vals = read_values(os.path.join(run_dir, "run.log"))
+    names = [f"vin{i}" for i in range(1, 7)] + [f"code{i}" for i in range(1, 7)] + ["drdy1", "drdy6", "vdd"]
+    missing = [n for n in names if n not in vals and n != "vdd"]
+    if missing:
+        print(f"dc_post: missing from run.log: {', '.join(missing)}", file=sys.stderr)
+        return 1
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    if vals["drdy1"] < vdd / 2 or vals["drdy6"] < vdd / 2:
+        print("dc_post: drdy was low where the first or last code was read", file=sys.stderr)
+        return 1
+    vin = [vals[f"vin{i}"] for i in range(1, 7)]
+    codes = [vals[f"code{i}"] for i in range(1, 7)]
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
+    fit = measure.best_fit(vin, codes, vref=vref)
+    print(f"inl_lsb = {fit['inl_lsb']:.4f}")
+    print(f"gain_error_pct = {fit['gain_error_pct']:.4f}")
+    print(f"offset_error_lsb = {fit['offset_error_lsb']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

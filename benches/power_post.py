@@ -1,0 +1,76 @@
+"""Post script of the power bench: the controller's current, and the total.
+
+Synthesises the controller with flow/synth.tcl (Yosys, sg13g2_stdcell typical Liberty, 1.2 V 25 C)
+into the run folder, then runs OpenSTA's report_power with the activity that the deck's controller
+dumped (ctrl.vcd: frames 1 to 8 after calibration) and the 28 MHz clock. Output loads: 10 fF on every
+output, an estimate of the core's logic inputs (a string line drives two TGs and their inverters).
+Prints i_ctrl_ua (total power / 1.2 V), the deck's i_analog_ua again, and i_total_ua; exits non-zero
+when a step fails or a figure is missing.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+NUM = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+VDD_LIB = 1.2    # the Liberty's supply
+
+
+def fail(msg):
+    print(f"power_post: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def main():
+    run_dir = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
+    log = os.path.join(run_dir, "run.log")
+    vals = {}
+    with open(log, errors="replace") as fh:
+        for line in fh:
+            m = re.match(r"^\s*(?:\w+\.)?(\w+)\s*=\s*" + NUM + r"\s*$", line)
+            if m:
+                vals[m.group(1)] = float(m.group(2))
+    if "i_analog_ua" not in vals:
+        fail("i_analog_ua missing from run.log")
+    vcd = os.path.join(run_dir, "ctrl.vcd")
+    if not os.path.isfile(vcd) or os.path.getsize(vcd) == 0:
+        fail("ctrl.vcd missing: the controller dumped no activity")
+
+    netlist = os.path.join(run_dir, "pl_ctrl_syn.v")
+    env = dict(os.environ, SYNTH_OUT=netlist, TMPDIR="/tmp")
+    r = subprocess.run(["yosys", "-q", "-l", os.path.join(run_dir, "synth.log"), "-c", "flow/synth.tcl"],
+                       cwd=ROOT, env=env, capture_output=True, text=True)
+    if r.returncode != 0 or not os.path.isfile(netlist):
+        fail(f"yosys failed: {r.stderr.strip()[-400:]}")
+
+    lib = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+    period_ns = 1e9 / float(os.environ.get("SIGNOFF_FCLK", "28e6"))
+    tcl = os.path.join(run_dir, "power.tcl")
+    with open(tcl, "w") as fh:
+        fh.write(f"""read_liberty {lib}
+read_verilog {netlist}
+link_design pl_ctrl
+create_clock -name clk -period {period_ns:.4f} [get_ports clk]
+set_load 0.01 [all_outputs]
+read_vcd -scope ctrl_vcd/dut {vcd}
+report_activity_annotation
+report_power -digits 4
+""")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", tcl], cwd=run_dir, capture_output=True, text=True)
+    with open(os.path.join(run_dir, "power.rpt"), "w") as fh:
+        fh.write(r.stdout + r.stderr)
+    m = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+" + NUM, r.stdout, flags=re.M)
+    a = re.search(r"^vcd\s+(\d+)", r.stdout, flags=re.M)
+    if r.returncode != 0 or not m or not a or int(a.group(1)) == 0:
+        fail("OpenSTA's report_power gave no total or no annotated activity (see power.rpt)")
+    p_ctrl = float(m.group(1))
+    i_ctrl_ua = p_ctrl / VDD_LIB * 1e6
+    print(f"i_ctrl_ua = {i_ctrl_ua:.3f}")
+    print(f"ctrl_annotated_pins = {int(a.group(1))}")
+    print(f"i_total_ua = {vals['i_analog_ua'] + i_ctrl_ua:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

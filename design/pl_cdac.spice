@@ -1,0 +1,141 @@
+* pl_cdac: the differential 4-bit binary capacitor array of paced-ladder, with its extra unit Cx,
+* its dummy ring and its bottom-plate drivers (architecture.md, "Blocks", pl_cdac; design-review.md R1).
+*
+*   topp topn   top plates (cap_cmim PLUS, the top metal): sampled by pl_sampler, read by pl_comp
+*   b3..b0      SAR bits 9..6 (logic 0/VDD); a 1 moves the P bottom plate from VREFP to VREFN and
+*               the N bottom plate from VREFN to VREFP. Sampling state: b3 = 1, b2..b0 = 0.
+*   xp xn       the outputs of the P and N strings, wired to the bottom plates of Cx_P and Cx_N
+*   vrefp vrefn the references (1.0 V and 0 V through 25 ohm each at the bench)
+*
+* Unit Cu: cap_cmim 7.3 um x 7.3 um = 80 fF (1.5 fF/um2). Mismatch 1 %/sqrt(53.3 um2) = 0.137 % a
+* unit, so the 511/512 step (8Cu against 4+2+1+Cx) has a sigma of about 0.25 LSB. Every unit is its
+* own instance so that each gets its own mismatch draw.
+* Every bottom-plate driver is an inverter with its PMOS source at VREFP and its NMOS source at VREFN
+* (R1): the P driver takes b through an always-on transmission gate, the N driver takes ~b from a
+* local inverter of the same size, so both sides switch together.
+* Wire-load estimates (to be replaced by the extraction once the array is drawn): 30 fF from each top
+* plate to ground (routing over the array and the MIM's fringe), 6 fF from each unit's bottom plate.
+
+.subckt pl_cdac topp topn b3 b2 b1 b0 xp xn vrefp vrefn vdd vss
+
+* ---- P side: units 8, 4, 2, 1 and Cx -------------------------------------------------------------
+* bit 3 (b9, weight 8): eight units on bottom plate bp3
+XCP3a topp bp3 cap_cmim w=7.3u l=7.3u   $ one of 8 units of the MSB; 7.3 um for 80 fF and 0.137 % sigma
+XCP3b topp bp3 cap_cmim w=7.3u l=7.3u   $ unit
+XCP3c topp bp3 cap_cmim w=7.3u l=7.3u   $ unit
+XCP3d topp bp3 cap_cmim w=7.3u l=7.3u   $ unit
+XCP3e topp bp3 cap_cmim w=7.3u l=7.3u   $ unit
+XCP3f topp bp3 cap_cmim w=7.3u l=7.3u   $ unit
+XCP3g topp bp3 cap_cmim w=7.3u l=7.3u   $ unit
+XCP3h topp bp3 cap_cmim w=7.3u l=7.3u   $ unit
+XCP2a topp bp2 cap_cmim w=7.3u l=7.3u   $ bit 2 (b8, weight 4)
+XCP2b topp bp2 cap_cmim w=7.3u l=7.3u   $ unit
+XCP2c topp bp2 cap_cmim w=7.3u l=7.3u   $ unit
+XCP2d topp bp2 cap_cmim w=7.3u l=7.3u   $ unit
+XCP1a topp bp1 cap_cmim w=7.3u l=7.3u   $ bit 1 (b7, weight 2)
+XCP1b topp bp1 cap_cmim w=7.3u l=7.3u   $ unit
+XCP0a topp bp0 cap_cmim w=7.3u l=7.3u   $ bit 0 (b6, weight 1)
+XCPx  topp xp  cap_cmim w=7.3u l=7.3u   $ Cx = Cu: the string's 64 steps each give 1 LSB
+
+* ---- N side: the mirror ---------------------------------------------------------------------------
+XCN3a topn bn3 cap_cmim w=7.3u l=7.3u   $ unit, as the P side
+XCN3b topn bn3 cap_cmim w=7.3u l=7.3u   $ unit
+XCN3c topn bn3 cap_cmim w=7.3u l=7.3u   $ unit
+XCN3d topn bn3 cap_cmim w=7.3u l=7.3u   $ unit
+XCN3e topn bn3 cap_cmim w=7.3u l=7.3u   $ unit
+XCN3f topn bn3 cap_cmim w=7.3u l=7.3u   $ unit
+XCN3g topn bn3 cap_cmim w=7.3u l=7.3u   $ unit
+XCN3h topn bn3 cap_cmim w=7.3u l=7.3u   $ unit
+XCN2a topn bn2 cap_cmim w=7.3u l=7.3u   $ unit
+XCN2b topn bn2 cap_cmim w=7.3u l=7.3u   $ unit
+XCN2c topn bn2 cap_cmim w=7.3u l=7.3u   $ unit
+XCN2d topn bn2 cap_cmim w=7.3u l=7.3u   $ unit
+XCN1a topn bn1 cap_cmim w=7.3u l=7.3u   $ unit
+XCN1b topn bn1 cap_cmim w=7.3u l=7.3u   $ unit
+XCN0a topn bn0 cap_cmim w=7.3u l=7.3u   $ unit
+XCNx  topn xn  cap_cmim w=7.3u l=7.3u   $ Cx_N
+
+* ---- dummy ring: 28 units around the 4 x 8 core, both plates at vss (edge matching only) ----------
+XCD00 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD01 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD02 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD03 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD04 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD05 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD06 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD07 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD08 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD09 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD10 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD11 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD12 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD13 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD14 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD15 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD16 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD17 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD18 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD19 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD20 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD21 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD22 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD23 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD24 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD25 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD26 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+XCD27 vss vss cap_cmim w=7.3u l=7.3u   $ dummy
+
+* ---- bit path: P takes b through an always-on TG, N takes ~b from an inverter of the same size ----
+* The TG and the inverter have about the same delay (one gate), so P and N plates move together.
+XTP3n b3 vdd dp3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ delay-match TG, as the inverter below
+XTP3p b3 vss dp3 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ PMOS 2x for equal strength
+XIN3n dn3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ ~b for the N driver; drives about 12 um of gate
+XIN3p dn3 b3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ PMOS 2x for a balanced edge
+XTP2n b2 vdd dp2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as bit 3
+XTP2p b2 vss dp2 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ as bit 3
+XIN2n dn2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as bit 3
+XIN2p dn2 b2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ as bit 3
+XTP1n b1 vdd dp1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as bit 3
+XTP1p b1 vss dp1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ as bit 3
+XIN1n dn1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as bit 3
+XIN1p dn1 b1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ as bit 3
+XTP0n b0 vdd dp0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as bit 3
+XTP0p b0 vss dp0 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ as bit 3
+XIN0n dn0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ as bit 3
+XIN0p dn0 b0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ as bit 3
+
+* ---- bottom-plate drivers, PMOS at VREFP and NMOS at VREFN (R1), sized by weight -----------------
+* Unit driver N 0.5/0.13, P 1/0.13: Ron about 1.5 kohm against 1 Cu plus its share of the array,
+* tau well under 1 ns, so a plate is within 0.1 LSB of its reference long before 25 ns. PMOS gate
+* swing is VREFP - 0 = 1.0 V (source at VREFP), NMOS gate swing VDD.
+XDP3n bp3 dp3 vrefn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.76p ps=5.36u pd=4.76u  $ 8 x unit
+XDP3p bp3 dp3 vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.36p ad=1.52p ps=9.36u pd=8.76u  $ 8 x unit
+XDN3n bn3 dn3 vrefn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.76p ps=5.36u pd=4.76u  $ 8 x unit
+XDN3p bn3 dn3 vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=1.36p ad=1.52p ps=9.36u pd=8.76u  $ 8 x unit
+XDP2n bp2 dp2 vrefn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ 4 x unit
+XDP2p bp2 dp2 vrefp vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.76p ps=5.36u pd=4.76u  $ 4 x unit
+XDN2n bn2 dn2 vrefn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ 4 x unit
+XDN2p bn2 dn2 vrefp vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.76p ps=5.36u pd=4.76u  $ 4 x unit
+XDP1n bp1 dp1 vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ 2 x unit
+XDP1p bp1 dp1 vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ 2 x unit
+XDN1n bn1 dn1 vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ 2 x unit
+XDN1p bn1 dn1 vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ 2 x unit
+XDP0n bp0 dp0 vrefn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ unit driver
+XDP0p bp0 dp0 vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ unit driver
+XDN0n bn0 dn0 vrefn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ unit driver
+XDN0p bn0 dn0 vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ unit driver
+
+* ---- wire-load estimates (schematic only; the extraction replaces them) --------------------------
+CWTP topp vss 30f   $ top-plate routing and MIM fringe, P
+CWTN topn vss 30f   $ top-plate routing and MIM fringe, N
+CWP3 bp3 vss 48f    $ bottom plates, 6 fF a unit
+CWP2 bp2 vss 24f     $ as above
+CWP1 bp1 vss 12f     $ as above
+CWP0 bp0 vss 6f     $ as above
+CWPX xp vss 6f     $ as above
+CWN3 bn3 vss 48f     $ as above
+CWN2 bn2 vss 24f     $ as above
+CWN1 bn1 vss 12f     $ as above
+CWN0 bn0 vss 6f     $ as above
+CWNX xn vss 6f     $ as above
+.ends pl_cdac
