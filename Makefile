@@ -41,7 +41,7 @@ pytest:
 
 # The main job: the whole converter with its controller at the typical corner, six DC inputs.
 demo: cosim
-	signoff sim signoff/paced_ladder.toml dc --corner tt
+	signoff sim signoff/paced_ladder.toml dc --corner tt --at fclk=28e6 --samples 0 --out build/demo
 
 signoff: cosim
 	signoff run signoff/paced_ladder.toml
