@@ -36,7 +36,9 @@ adrv [smp_d bst_d b3_d b2_d b1_d b0_d sm8_d sm7_d sm6_d sm5_d sm4_d sm3_d sm2_d 
 
 * trim at its centre 10000, no half step, comparator idle (strobe low: reset)
 vt4 trim4 0 {vdd}
-vcal cal 0 0
+* cal closes the top plates onto vmid for the first 5 ns, so that the operating point has no floating
+* node; the first track starts at td = 10 ns
+vcal cal 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 xcore vinp vinn vrefp vrefn smp bst cal 0 b3 b2 b1 b0
 + sm0 sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8
 + trim4 0 0 0 0 0 cmp cmpn rdy vdd 0 pl_core
