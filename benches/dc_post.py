@@ -6,28 +6,15 @@ defines them, with python/paced_ladder/measure.py. Exits non-zero when a value i
 not high where a code was read.
 """
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
-from paced_ladder import measure  # noqa: E402
-
-NUM = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
-
-
-def read_values(path):
-    vals = {}
-    with open(path, errors="replace") as fh:
-        for line in fh:
-            m = re.match(r"^\s*(?:\w+\.)?(\w+)\s*=\s*" + NUM + r"\s*$", line)
-            if m:
-                vals[m.group(1)] = float(m.group(2))
-    return vals
+from paced_ladder import measure, runlog  # noqa: E402
 
 
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
-    vals = read_values(os.path.join(run_dir, "run.log"))
+    vals = runlog.figures(os.path.join(run_dir, "run.log"))
     names = [f"vin{i}" for i in range(1, 7)] + [f"code{i}" for i in range(1, 7)] + ["drdy1", "drdy6", "vdd"]
     missing = [n for n in names if n not in vals and n != "vdd"]
     if missing:

@@ -13,7 +13,10 @@ import subprocess
 import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-NUM = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+sys.path.insert(0, os.path.join(ROOT, "python"))
+from paced_ladder import runlog  # noqa: E402
+
+NUM = runlog.NUM
 VDD_LIB = 1.2    # the Liberty's supply
 
 
@@ -25,12 +28,7 @@ def fail(msg):
 def main():
     run_dir = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
     log = os.path.join(run_dir, "run.log")
-    vals = {}
-    with open(log, errors="replace") as fh:
-        for line in fh:
-            m = re.match(r"^\s*(?:\w+\.)?(\w+)\s*=\s*" + NUM + r"\s*$", line)
-            if m:
-                vals[m.group(1)] = float(m.group(2))
+    vals = runlog.figures(log)
     if "i_analog_ua" not in vals:
         fail("i_analog_ua missing from run.log")
     vcd = os.path.join(run_dir, "ctrl.vcd")

@@ -94,3 +94,12 @@ def test_sndr_sees_a_third_harmonic():
 def test_prime_near():
     assert m.prime_near(2048) == 2039
     assert m.prime_near(31) == 31
+
+
+def test_runlog_figures(tmp_path):
+    from paced_ladder import runlog
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 10\ncode1               =  2.600000e+01\n"
+                   "tran1.code2 = 2.2100000000e+02\nconst.vin1 = -9.000000000e-01\nnot = a number\n")
+    vals = runlog.figures(str(log))
+    assert vals == {"code1": 26.0, "code2": 221.0, "vin1": -0.9}
