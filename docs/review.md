@@ -22,7 +22,8 @@ netlists; the run named in the README's table of results), and from `make rtl-te
 
 ## CPU-minutes of each bench (R10)
 
-From the same run: each run folder's simulation time (one ngspice thread a run, 8 workers), summed
+From the run of commit 9795e9a: each run folder's simulation time (one ngspice thread a run, 8 workers, nothing
+else running), summed
 over the runs of the bench.
 
 | Bench | Runs | CPU-minutes | a run |
