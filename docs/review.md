@@ -22,9 +22,9 @@ netlists; the run named in the README's table of results), and from `make rtl-te
 
 ## CPU-minutes of each bench (R10)
 
-From the run of commit 9795e9a: each run folder's simulation time (one ngspice thread a run, 8 workers, nothing
-else running), summed
-over the runs of the bench.
+From the run of commit 9795e9a: each run folder's simulation time (one ngspice thread a run, 8
+workers, nothing else running), summed over the runs of the bench. The later run of 637e89c, with
+another simulation beside it, took 174 CPU-minutes and 24 minutes of wall time.
 
 | Bench | Runs | CPU-minutes | a run |
 |---|---|---|---|
