@@ -27,14 +27,12 @@ $(BUILD)/cosim/%.vvp: benches/cosim/%.sv $(RTL)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s $* -o $@ $(RTL) $<
 
-# The controller's own bench (behavioural array and comparator).
-$(BUILD)/logic/tb_pl_ctrl.vvp: benches/logic/tb_pl_ctrl.sv $(RTL)
-	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -s tb_pl_ctrl -o $@ $(RTL) $<
-
-rtl-test: $(BUILD)/logic/tb_pl_ctrl.vvp
-	$(VVP) -n $< | tee $(BUILD)/logic/tb_pl_ctrl.log
-	@tail -n 2 $(BUILD)/logic/tb_pl_ctrl.log | grep -q '^PASS' || { echo 'RTL bench failed'; exit 1; }
+# The controller's own bench (behavioural array and comparator): the same script that the sign-off
+# command bench `logic` runs; it prints rtl_checks and rtl_fails.
+rtl-test:
+	@mkdir -p $(BUILD)
+	bash benches/logic/run.sh | tee $(BUILD)/rtl-test.log
+	@grep -q '^rtl_fails = 0$$' $(BUILD)/rtl-test.log || { echo 'RTL bench failed'; exit 1; }
 
 pytest:
 	$(PYTHON) -m pytest -q tests

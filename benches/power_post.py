@@ -43,7 +43,7 @@ def main():
         fail(f"yosys failed: {r.stderr.strip()[-400:]}")
 
     lib = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
-    period_ns = 1e9 / float(os.environ.get("SIGNOFF_FCLK", "28e6"))
+    period_ns = 1e9 / 28e6    # the bench clock of the power row
     tcl = os.path.join(run_dir, "power.tcl")
     with open(tcl, "w") as fh:
         fh.write(f"""read_liberty {lib}
