@@ -1,37 +1,24 @@
-cal: start-up calibration and the comparator's trip point (specification.md, section 3, "Calibration")
-* A smaller deck than the whole converter (design-review.md R10): comparator, sampler, array and the
-* P string, with the controller (rtl/pl_ctrl.sv in Icarus through d_cosim, inside the bench wrapper
-* benches/cosim/cal_wrap.sv). The N string is left out: in the sampling state it would put its output
-* at VREFN, where xn is tied.
-*   1. RST_N low, meas high: the untrimmed offset. The wrapper holds the sampler in track and the array
-*      in the sampling state, the trim at its reset code 10000 with half off, and strobes the comparator
-*      at 50 MHz (its own mclk) while VINP - VINN ramps from -24 mV to +24 mV, 2 mV a strobe.
-*   2. RST_N rises, meas low: the controller calibrates as in the converter. cycles: from the first
-*      rising clock edge after RST_N rises to the edge of cal_done.
-*   3. meas high again, three cycles after cal_done: a ramp from -3 mV to +3 mV, 0.2 mV a strobe,
-*      with the trim that calibration left: offset_lsb.
-* A trip point is the input midway between the last strobe that leaves the comparator low and the
-* first that raises it, in a ramp (resolution: half a ramp step).
-* Mismatch: signoff runs this deck once for each fixed seed (row cal_offset, 30 seeds at tt).
+cal: start-up calibration and the comparator's trip point
 .param fclk = 28e6
 .param tclk = {1/fclk}
 .param td = 20n
+* the bench's own strobe: period tm, first strobe at tm0
 .param tm = 20n
-.param tm0 = 60n
-* ramp 1: 24 strobes from -24 mV
-.param ru = 24m
-.param nu = 24
-.param tu0 = {tm0 + 5*tm}
+.param tm0 = 20n
+* ramp 1 (untrimmed, reset held): nu strobes across +-ru, from the second strobe on
+.param ru = 12m
+.param nu = 16
+.param tu0 = {tm0 + tm}
 .param tu1 = {tu0 + nu*tm}
-* RST_N rises half a cycle before a clock edge, a little after ramp 1
+* RST_N rises half a cycle before a clock edge, 40 ns after ramp 1
 .param ke = {ceil((tu1 + 40n - td) / tclk)}
 .param trst = {td + (ke - 0.5)*tclk}
 * edge 1 after the release is td + ke tclk; edge 85 (cal_done) is td + (ke + 84) tclk
 .param tcd = {td + (ke + 84)*tclk}
-* ramp 2: 30 strobes from -3 mV, starting on a strobe three cycles after cal_done
-.param rt = 3m
-.param nt = 30
-.param tt0 = {tm0 + ceil((tcd + 3*tclk - tm0) / tm)*tm}
+* ramp 2 (trimmed): nt strobes across +-rt; the bench takes the comparator back 10 ns after cal_done
+.param rt = 2.4m
+.param nt = 16
+.param tt0 = {tm0 + ceil((tcd + 55n - tm0) / tm)*tm}
 .param tt1 = {tt0 + nt*tm}
 
 vvdd vdd_s 0 {vdd}

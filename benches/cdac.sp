@@ -1,11 +1,4 @@
-* pl_cdac bottom plates: every plate within 0.1 LSB of its reference 25 ns after it switches (R1)
-* The array alone. Top plates held at 0.5 V by ideal sources (each bottom plate then drives its whole
-* capacitance, more than in a conversion, where the top plates float); string outputs xp, xn at their
-* code-0 levels; references through the bench's 25 ohm, no decoupling. The bits go from the sampling
-* state 1000 to 0111 (every plate of both sides switches) at 20 ns, back to 1000 at 80 ns, and to
-* 1111 at 140 ns (the MSB alone at 200 ns, 0111); each plate is read 25 ns after each edge against
-* the reference at the block's own port, the one it should reach. cdac_err_lsb is the worst, in LSB
-* (1.953 mV); the P and N sides both count (R1: the N side takes ~b through its own inverter).
+cdac: bottom plates against their references
 .options method=gear reltol=1e-4
 vvdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 1

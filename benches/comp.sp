@@ -1,22 +1,4 @@
-* pl_comp bench: trip point, trim step and range, half step, decision time, current
-* The comparator alone, strobed by a 28 MHz clock (0.1 ns edges, high 17.76 ns = evaluate),
-* inputs from ideal sources at 0.5 V common mode, trim and half from logic-level sources.
-* Trip points by bisection: each trial is one strobe from the reset state at a fixed
-* differential input vd; outp read at the end of the high phase. 13 halvings of +-80 mV
-* give 0.02 mV. Figures (mV, ns, uA):
-*   vos_mv       trip point at code 16, half 0 (untrimmed offset; outp = 1 above it)
-*   k_mv         trim step around the centre, (trip(17) - trip(15)) / 2
-*   kmsb_mv      the carry step into the MSB, trip(16) - trip(15) (the largest binary step)
-*   range_lo_mv  trip(0) - trip(16);   range_hi_mv  trip(31) - trip(16)
-*   half_mv      trip(16, half 1) - trip(16, half 0)   (about -k/2)
-*   range_min_mv the smaller of -range_lo_mv and range_hi_mv
-*   tdec_ns      clk rise to rdy rise, 1 mV overdrive, the worse of the two signs, each
-*                decision flipping the latch
-*   lead_ns      outp/outn edge before the rdy edge, the smallest over those strobes (R7)
-*   nrdy_err     rising rdy edges minus strobes in that run (0: one clean edge a strobe)
-*   i_avg_ua     average VDD current over 8 strobes at 28 MHz (1 mV overdrive, alternating)
-*   nfail        bisection trials whose transient stopped early (must be 0; ngspice also logs it)
-
+comp: comparator trip points, trim and decision time
 .options method=gear reltol=1e-4
 vdd vdd 0 {vdd}
 vss vss 0 0

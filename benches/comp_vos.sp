@@ -1,8 +1,4 @@
-* pl_comp untrimmed offset: the trip point at code 16, half 0, alone (for mismatch seeds)
-* The same fixture and bisection as benches/comp.sp (13 halvings of +-80 mV, 0.02 mV), one case only,
-* so that 30 seeds at a corner cost little. Prints vos_mv and nfail (trials whose transient stopped
-* early; must be 0).
-
+comp_vos: comparator untrimmed offset
 .options method=gear reltol=1e-4
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,11 +1,4 @@
-dc: six DC inputs converted at 2 MS/s after start-up calibration (specification.md, section 3)
-* The whole converter: pl_core on transistors and the controller (rtl/pl_ctrl.sv) in Icarus through
-* d_cosim. Clock, reset, inputs, references and supply come through the bench's source impedances.
-* After RST_N rises the controller calibrates (cal_done at the edge that ends it), then converts frame
-* after frame; input k is held through the track of frame k-1 (frames count from 0 at cal_done) and
-* changes two cycles after that frame's sampling instant. The code of frame k is presented with drdy
-* at the start of frame k+1 and read in the middle of that cycle. The post script fits the line.
-* fclk is a parameter (28 MHz; the stretch row runs 42 MHz with the same 14 cycles a sample).
+dc: six DC inputs after calibration
 .include $ROOT/design/pl_core.spice
 .param fclk = 28e6
 .param tclk = {1/fclk}

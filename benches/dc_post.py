@@ -1,10 +1,4 @@
-"""Post script of the dc bench: the best-fit line through the six (input, code) points.
-
-Reads the deck's printed lines (vinN, codeN, drdy1, drdy6) from $SIGNOFF_DIR/run.log and prints
-inl_lsb, gain_error_pct and offset_error_lsb as specification.md, section 3 ("Six DC inputs")
-defines them, with python/paced_ladder/measure.py. Exits non-zero when a value is missing or drdy was
-not high where a code was read.
-"""
+"""Post script of the dc bench: the best-fit line through the six codes."""
 import os
 import sys
 

@@ -1,10 +1,4 @@
-dnl: DNL at the 63/64, 255/256 and 511/512 transitions (specification.md, section 3, "DNL")
-* With a zero input sampled, the DAC is forced to each code of a transition and the differential
-* top-plate voltage is read after settling: step = V(k+1) - V(k), LSB = (V(1023) - V(0)) / 1023,
-* DNL = step / LSB - 1. Each pair gets its own sample (benches/cosim/dnl_seq.sv): 3 cycles of track,
-* 1 of hold at code 512, 3 at code k, 3 at code k+1; the top plates are read 1 ns before each window
-* ends. The whole core is simulated (the comparator idle, its reset holding), so the top plates carry
-* the sampler, the comparator and the wiring estimates as in a conversion.
+dnl: DNL at the capacitor transitions
 .include $ROOT/design/pl_core.spice
 .param tclk = {1/28e6}
 .param td = 10n

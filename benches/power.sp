@@ -1,11 +1,4 @@
-power: current from VDD and VREFP at 2 MS/s, near-Nyquist tone, typical corner (specification.md, 3)
-* The whole converter (pl_core on transistors, the controller in Icarus through d_cosim) calibrates,
-* then converts a coherent -1 dBFS tone near Nyquist (2039/4096 of the sample rate). The average
-* currents into VDD and VREFP are taken over frames 1 to 8 after calibration (eight conversions);
-* the controller's own current comes from OpenSTA's report_power on its Yosys netlist (typical
-* Liberty) with the switching activity that benches/cosim/ctrl_vcd.sv dumps over the same frames
-* (benches/power_post.py). Bridges drive the core's logic inputs from ideal sources, so the charge
-* of those gates is in the controller's figure (its output loads), not in VDD's.
+power: supply and reference current at 2 MS/s
 .include $ROOT/design/pl_core.spice
 .param fclk = 28e6
 .param tclk = {1/fclk}

@@ -1,12 +1,4 @@
-"""Post script of the power bench: the controller's current, and the total.
-
-Synthesises the controller with flow/synth.tcl (Yosys, sg13g2_stdcell typical Liberty, 1.2 V 25 C)
-into the run folder, then runs OpenSTA's report_power with the activity that the deck's controller
-dumped (ctrl.vcd: frames 1 to 8 after calibration) and the 28 MHz clock. Output loads: 10 fF on every
-output, an estimate of the core's logic inputs (a string line drives two TGs and their inverters).
-Prints i_ctrl_ua (total power / 1.2 V), the deck's i_analog_ua again, and i_total_ua; exits non-zero
-when a step fails or a figure is missing.
-"""
+"""Post script of the power bench: the controller's current and the total."""
 import os
 import re
 import subprocess

@@ -1,11 +1,4 @@
-* pl_rstring static bench: all 64 codes of the P string (lo = VREFP, hi = VREFN), both instances
-* present so the references carry both strings' current through their 25 ohm source impedances.
-* Prints (P instance): span_err_lsb = (V(0) - V(63)) / step - 63, step = (V(lo) - V(hi)) / 64 at the
-* block's ports (the array's bottom plates sit on the same nodes); span_err_ext_lsb, the same against
-* VREF/64 at the bench sources; step_err_max_lsb = max |step_k / step - 1| over the 63 code steps;
-* bnd_err_max_lsb, the same over the seven main-segment boundaries; zero_err_lsb = (V(lo) - V(0)) / step;
-* vmid_v at code 0 and vmid_var_mv (its largest move over the codes); i_string_ua (P string).
-* Static codes: a DC sweep of the code, the select lines decoded from it by behavioural sources.
+rstring: static codes of the resistor string
 .options method=gear reltol=1e-4
 VDD vdd 0 {vdd}
 VSS vss 0 0

@@ -1,8 +1,4 @@
-settle: string output 30 ns after its largest step (specification.md, section 3, "String settling")
-* Both strings step from code 0 to code 32 (half the reference) with the array's extra units Cx and
-* their wiring as the load, inside the whole core: a zero input is sampled first, so the top plates
-* float as in a conversion. err30_mv is the distance of each string output from its final value
-* (taken 300 ns after the edge) 30 ns after the select edge; the worse of P and N is the figure.
+settle: string output after its largest step
 .include $ROOT/design/pl_core.spice
 .param ts = 200n
 

@@ -1,31 +1,4 @@
-* pl_comp: PMOS-input StrongARM comparator with a 5-bit capacitive offset trim, a half-step
-* calibration capacitor, a NAND set-reset latch that holds the decision through reset, and a
-* ready output. IHP SG13G2, sg13_lv devices, VDD 1.08..1.32 V, inputs at 0.5 V common mode.
-*
-* Ports
-*   inp, inn      top-plate inputs (the sampler holds them); outp = 1 when inp - inn > Vtrip
-*   clk           controller's gated strobe, HIGH = evaluate, LOW = reset (forced reset on the fall)
-*   trim4..trim0  trim code t = 0..31, trim4 the MSB, logic levels
-*   half          calibration half step, logic level
-*   outp, outn    complementary full-swing decision, held through reset until the next decision
-*   rdy           0 while clk is low; one clean rising edge per strobe, after outp/outn show the
-*                 new decision; falls after clk falls
-*   vdd, vss      supply
-*
-* Trip point: Vtrip(t, half) = Vos + k (t - 16 - half/2), k > 0. Complementary banks: fn (the
-* drain of the inn device; more capacitance there slows the side that makes outp = 1, so the trip
-* point rises) takes code t, fp takes 31 - t; each unit steps its node by half its capacitor, so one
-* code step moves fn - fp by C0 = 2.13 fF (the minimum cmim). A fixed unit centres the code at 16;
-* a half unit on fp (half = 1) lowers the trip point by half a step.
-* Tail: a static mirror (2.2 uA reference from a long NMOS, 60:1) feeds the tail through the
-* strobe switch, so the input pair runs near weak inversion at every corner (Id/gm, hence the
-* capacitive trim step, changes by only 1.9x from ss_cold to ff_hot) and the tail needs ~60 mV.
-* Wide devices are in fingers of 5 um at most (a wider single finger loses its current in the
-* kit's PSP card).
-*
-* Internal nets: clkb (inverted strobe), vb (tail bias), tcs, tail, fp/fn (integrating nodes,
-* drains of the inp/inn devices), sp/sn (StrongARM outputs: sp rises when inp > inn), spb/snb (their inversions,
-* active-low set/reset), spd/snd, q/qb (latch), rdyb, trimb4..0, x* (trim units).
+* pl_comp: StrongARM comparator with offset trim
 
 .subckt pl_comp inp inn clk trim4 trim3 trim2 trim1 trim0 half outp outn rdy vdd vss
 
@@ -74,7 +47,11 @@ XMRFN fn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u p
 XMRSP sp clkb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; reset of sp to 0 V (ends rdy after clk falls)
 XMRSN sn clkb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; reset of sn, equal to XMRSP
 
-* ---- trim: local inverters for the fp bank (static levels)
+* ---- trim. Vtrip(t, half) = Vos + k (t - 16 - half/2), k > 0: fn (the inn device's drain; more
+* capacitance there slows the side that makes outp = 1, so the trip point rises) takes code t, fp
+* takes 31 - t; one code step moves fn - fp by C0 = 2.13 fF (the minimum cmim); a fixed unit centres
+* the code at 16; a half unit on fp (half = 1) lowers the trip point by half a step.
+* local inverters for the fp bank (static levels)
 XTP4 trimb4 trim4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; trimb4 = not trim4 (static), pull-up, minimum
 XTN4 trimb4 trim4 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u   ; trimb4 pull-down, minimum
 XTP3 trimb3 trim3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; trimb3 = not trim3 (static), pull-up, minimum

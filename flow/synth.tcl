@@ -1,6 +1,4 @@
-# Synthesis of the controller (rtl/pl_ctrl.sv) on sg13g2_stdcell with the typical Liberty
-# (1.2 V, 25 C). Run from the project's root:  SYNTH_OUT=path/pl_ctrl.v yosys -c flow/synth.tcl
-# The power bench (benches/power_post.py) runs it into its own run folder.
+# Synthesis of the controller
 yosys -import
 set lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_slang rtl/pl_strdec.sv rtl/pl_ctrl.sv --top pl_ctrl

@@ -1,27 +1,4 @@
-// pl_ctrl: the controller of paced-ladder (architecture.md, "Controller", "Timing" and "Calibration";
-// design-review.md R3, R7, R8).
-//
-// Frame: 14 cycles of clk (28 MHz, 2 MS/s).
-//   c0       the output register takes the code just finished (drdy high for this cycle); the SAR word
-//            returns to the sampling state (code 512: b = 1000, string code 0); smp rises; the
-//            sampler is a plain transmission gate (bst low)
-//   c1, c2   track with the boosted switch (bst high)
-//   c3       smp and bst fall at its rising edge: the sampling instant
-//   c4..c13  strobe high phases: decisions for bits 9..0
-//
-// The SAR word is moved by the comparator's rdy, not by clk: in the high phase of the window of bit k,
-// the first rising edge of rdy stores cmp in d[k] and makes bit k-1 the trial at once. A window that
-// ends (clk falling) without a decision keeps the fallback d[k] = 1 (the trial value) and sets the next
-// trial at that falling edge. rdy outside the ten windows' high phases is ignored (R7).
-//
-// Start-up calibration (after the reset synchronizer releases): cal high (top plates on vmid), the
-// SAR word in the sampling state, trim at 10000 and half high. Two settle cycles, then for trim bit 4
-// down to 0: one settle cycle with the trial bit set, 15 strobes, and a majority vote of the decided
-// strobes (8 or more ones keep the bit). The comparator's trip point rises with the trim code and
-// half lowers it by half a step, so the search rounds (R3). Then cal_done rises and frame 0 starts.
-// drdy stays low until frame 0's conversion is presented at the start of frame 1 (R8).
-//
-// The string decoder is pl_strdec (rtl/pl_strdec.sv).
+// pl_ctrl: the SAR controller
 
 `timescale 1ns / 1ps
 
@@ -31,7 +8,7 @@ module pl_ctrl (
     input  logic       cmp,       // comparator decision, valid before rdy rises
     input  logic       rdy,       // comparator ready
     output logic       smp,       // sampler on (track)
-    output logic       bst,       // sampler boost enable (c1, c2)
+    output logic       bst,       // sampler boost enable (c1, c2; calibration after its first cycle)
     output logic       cal,       // top plates on vmid
     output logic       strobe,    // the comparator's gated clock
     output logic [3:0] b,         // array bits 9..6
@@ -52,6 +29,10 @@ module pl_ctrl (
     wire arst_n = rst_s2;
 
     // ---------------------------------------------------------------- calibration sequencer
+    // cal high (top plates on vmid), the SAR word in the sampling state, trim at 10000 and half high;
+    // two settle cycles, then for trim bit 4 down to 0: one settle cycle with the trial bit set, 15
+    // strobes and a majority vote (8 or more ones keep the bit). half lowers the trip point by half a
+    // step, so the search rounds. Then cal_done rises and frame 0 starts.
     // cc counts cycles from the release; step s (trim bit 4-s) occupies cc = 2+16s .. 17+16s:
     // one settle cycle, then 15 strobe cycles. The vote of step s is read at the edge that ends it.
     localparam int CAL_LAST = 2 + 5 * 16;   // 82: the edge that decides trim bit 0; +1 cycle after
@@ -125,7 +106,9 @@ module pl_ctrl (
             nfc = !framing ? 4'd0 : (fc == 4'd13) ? 4'd0 : fc + 4'd1;
             fclr <= !nfr || nfc == 4'd0;
             smp  <= nfr && nfc <= 4'd2;
-            bst  <= nfr && (nfc == 4'd1 || nfc == 4'd2);
+            // bst: boost in c1 and c2 of a frame; in calibration from the second cycle after the
+            // release, so the cal switch first brings the top plates near vmid as a plain gate
+            bst  <= (nfr && (nfc == 4'd1 || nfc == 4'd2)) || (!cal_done && !cal_end);
             for (int k = 0; k < 10; k++) win[k] <= nfr && nfc == 4'(13 - k);
         end
     end
@@ -156,6 +139,9 @@ module pl_ctrl (
     end
 
     // ---------------------------------------------------------------- SAR register (rdy domain)
+    // In the high phase of bit k's window the first rising edge of rdy stores cmp in d[k] and makes
+    // bit k-1 the trial at once; a window that ends without a decision keeps the fallback 1. rdy
+    // outside the ten windows' high phases is ignored.
     // d[k]: decision of bit k, 1 after the frame clear (trial value and fallback)
     // t[k]: bit k taken by rdy in its window
     // past[k]: the window of bit k has ended (set at its falling edge)

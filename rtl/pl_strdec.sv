@@ -1,6 +1,4 @@
-// pl_strdec: the string decoder of paced-ladder (architecture.md, pl_rstring row).
-// Code c = 8m + j closes sm[m], sm[m+1] and sl[j] if m is even, sl[8-j] if m is odd: three switches
-// for every code, and the sub string's direction reverses on every main segment.
+// pl_strdec: the string decoder
 
 `timescale 1ns / 1ps
 
@@ -11,6 +9,8 @@ module pl_strdec (
 );
     wire [3:0] m = {1'b0, code[5:3]};
     wire [3:0] j = {1'b0, code[2:0]};
+    // code 8m + j closes sm[m], sm[m+1] and sl[j] (m even) or sl[8-j] (m odd): three switches a code,
+    // and the sub string's direction reverses on every main segment
     always_comb begin
         sm = '0;
         sl = '0;

@@ -1,11 +1,4 @@
-"""Writes the README's table of results from a sign-off run's spec/table.md (generator of that table).
-
-    python3 scripts/results_table.py [build/signoff/paced_ladder/spec/table.md] [--run "words"]
-
-Replaces what stands between the README's markers '<!-- results: begin -->' and
-'<!-- results: end -->' with the run's table, under a line naming the run (the words given, else the
-table's path and its time stamp). Exits non-zero when the table or the markers are missing.
-"""
+"""Writes the README's table of results from a sign-off run."""
 import argparse
 import datetime
 import os
@@ -16,7 +9,7 @@ END = "<!-- results: end -->"
 
 
 def main():
-    ap = argparse.ArgumentParser()
+    ap = argparse.ArgumentParser(description="Replaces what stands between the README's markers '<!-- results: begin -->' and '<!-- results: end -->' with the run's table, under a line naming the run.")
     ap.add_argument("table", nargs="?", default="build/signoff/paced_ladder/spec/table.md")
     ap.add_argument("--run", default=None, help="the run that made the table, in words")
     ap.add_argument("--readme", default="README.md")

@@ -1,10 +1,4 @@
-// cal_wrap: the controller for the cal bench, with the bench's measurement switch (bench logic only).
-// While meas is high the bench takes the array and the comparator away from the controller: the
-// sampler tracks the input (smp = 1, cal = 0), the array and the string stay in the sampling state
-// (code 512), half is off, and the comparator is strobed by the bench's own mclk, so that a slow input
-// ramp finds its trip point with the trim that the controller holds: the reset code 10000 while
-// rst_n is low (the untrimmed offset), the calibrated code after cal_done. While meas is low the
-// controller runs unchanged.
+// cal_wrap: the controller with the cal bench's measurement switch
 
 `timescale 1ns / 1ps
 

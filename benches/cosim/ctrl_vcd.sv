@@ -1,7 +1,4 @@
-// ctrl_vcd: the controller as in every transistor bench, plus a dump of its switching activity for the
-// power bench (bench logic only). The dump covers frames 1 to 8 after calibration (eight whole
-// conversions), the window over which the deck averages the analog currents; OpenSTA's report_power
-// reads it.
+// ctrl_vcd: the controller with an activity dump for the power bench
 
 `timescale 1ns / 1ps
 

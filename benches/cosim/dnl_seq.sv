@@ -1,8 +1,4 @@
-// dnl_seq: the code sequencer of the dnl bench (specification.md, section 3, "DNL"). Bench logic only.
-// For each pair (0, 1023), (63, 64), (255, 256), (511, 512): 3 cycles of track at code 512 (smp; bst
-// in the last two), 1 cycle of hold at 512, then 3 cycles at the first code and 3 at the second.
-// The deck reads the top plates at the end of each 3-cycle code window. The string lines come from
-// the product's decoder (rtl/pl_strdec.sv).
+// dnl_seq: the code sequencer of the dnl bench
 
 `timescale 1ns / 1ps
 

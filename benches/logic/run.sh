@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# The controller's RTL bench as a sign-off command bench: builds and runs benches/logic/tb_pl_ctrl.sv
-# in Icarus and prints rtl_checks and rtl_fails (the figures of row controller_bench). Exits non-zero
-# only when the bench cannot be built or does not finish.
+# The controller's RTL bench
 set -u
 cd "$(dirname "$0")/../.."
 out=${SIGNOFF_DIR:-build/logic}

@@ -1,20 +1,4 @@
-// tb_pl_ctrl: the controller's own bench (Icarus), with a behavioural array and comparator.
-//
-// The array: topp - topn = vs - 2 VREF (D - 512) / 1024, with D read back from b, sm and sl (so the
-// string decoder is checked too) and vs the input held at smp's falling edge; during cal the top
-// plates are shorted (0 V). The comparator: Vtrip(t, half) = vos + k (t - 16 - half / 2) (the
-// contract of pl_comp); on a strobe it sets cmp after tdec and raises rdy 0.2 ns later, and drops rdy
-// 0.3 ns after the strobe falls. A reference SAR loop written here gives the expected codes.
-//
-// Cases (design-review.md R3, R7, R8):
-//   R3  offsets in the top sixth of a trim step, both signs, and others: after calibration the
-//       trip point is within half a step of zero
-//   R8  the first drdy carries frame 0's conversion; nothing before it
-//   --  normal conversions over the range match the reference SAR
-//   R7  a comparator that answers late (after the strobe falls), never, or during track: the bit
-//       takes the fallback 1, and the next code is unaffected
-//   --  at most three string switches closed at any time; calibration within 96 cycles
-// Prints "PASS n checks" or "FAIL ..." lines; exit status via $fatal on any failure.
+// tb_pl_ctrl: the controller's self-checking bench
 
 `timescale 1ns / 1ps
 
@@ -133,6 +117,11 @@ module tb_pl_ctrl;
             @(posedge clk);     // the first rising edge after RST_N rises is cycle 1
             ncyc++;
             #0.1;
+            // the cal switch pre-charges as a plain gate (bst low) through reset and the first
+            // cycles after the release, is boosted (bst high) from then on, and opens with bst low
+            if (cal_done) check(!cal && !bst, "cal and bst low once calibration is done");
+            else if (ncyc <= 2) check(cal && !bst, $sformatf("cal high, bst low in pre-charge (edge %0d)", ncyc));
+            else check(cal && bst, $sformatf("cal and bst high in calibration (edge %0d)", ncyc));
             if (cal_done) break;
         end
     endtask

@@ -1,8 +1,4 @@
-"""Measurements of paced-ladder as specification.md, section 3 (Bench conditions), defines them.
-
-Codes are offset binary 0..1023, rising with VINP - VINN; 1 LSB = 2 VREF / 1024 at the differential
-input; the ideal code of an input v is 512 + v / LSB - 0.5 at the centre of its step.
-"""
+"""Measurements of the bench conditions: steps, DNL, best-fit line, SNDR."""
 import numpy as np
 
 NBITS = 10

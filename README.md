@@ -4,10 +4,17 @@ paced-ladder is a 10-bit, 2 MS/s differential SAR ADC macro for the general-purp
 microcontroller, on IHP SG13G2 (sg13_lv devices, VDD 1.08 to 1.32 V, -40 to 85 C). It converts a
 +-1.0 V differential input at a 0.5 V common mode against references of 1.0 V and 0 V (1 LSB =
 1.953 mV), takes 14 cycles of a 28 MHz clock per sample, and trims its own comparator offset at
-power-up. The analog core is hand-written SPICE; the controller is synthesisable SystemVerilog.
+power-up. The analog core is hand-written SPICE; the controller is synthesisable SystemVerilog; the
+capacitor array is drawn by a short KLayout script.
 
-The binding specification is kept outside this repository (specification.md of the project's shared
-documents, sections 1 to 3); its locked rows are copied in `signoff/paced_ladder.limits.toml`.
+The binding specification is kept outside this repository (the paced-ladder specification, sections
+1 to 3); its locked rows are copied in `signoff/paced_ladder.limits.toml` and
+`signoff/pl_cdac.limits.toml`.
+
+**Full scale.** The specification's input range is +-1.0 V. The top-plate parasitic scales the DAC
+(not the input) by g = 16 Cu / (16 Cu + Cp), so the codes reach 0 and 1023 near +-g x 1.0 V: with the
+gain error of the dc bench (FULLSCALE_NOTE) inputs beyond that clip. The six DC inputs (+-0.90 V) and
+the -1 dBFS tone (0.891 V peak) stay inside.
 
 ## Block diagram
 
@@ -24,21 +31,92 @@ documents, sections 1 to 3); its locked rows are copied in `signoff/paced_ladder
 
 | Path | What |
 |---|---|
-| `design/pl_sampler.spice` | top-plate sampler: per side a bootstrapped NMOS with a PMOS in parallel (plain TG in c0, boosted from c1), cal switches to vmid |
+| `design/pl_sampler.spice` | top-plate sampler: per side a bootstrapped NMOS with a PMOS in parallel (plain TG in c0, boosted from c1), bootstrapped cal switches to vmid |
 | `design/pl_cdac.spice` | differential 4-bit cap_cmim array (8, 4, 2, 1 units and Cx a side, Cu = 80 fF), dummy ring, bottom-plate drivers |
 | `design/pl_rstring.spice` | two-step rppd string (3-bit main, 3-bit sub), at most three TGs closed per code |
 | `design/pl_comp.spice` | PMOS-input StrongARM, 5-bit capacitive trim plus the calibration half step, set-reset latch, ready |
 | `design/pl_core.spice` | the analog core that wires the four leaves (benches include it) |
+| `layout/pl_cdac.py` | the drawn capacitor array (KLayout script on the kit's PCells), written to `build/layout/pl_cdac.gds` |
 | `rtl/pl_ctrl.sv`, `rtl/pl_strdec.sv` | the controller: frame, start-up calibration, SAR register moved by the comparator's ready, string decoder, output register |
-| `benches/` | ngspice decks (dnl, settle, dc, cal, power and the blocks' own), post scripts, the controller's RTL bench (`benches/logic/`) and the bench wrappers that d_cosim loads (`benches/cosim/`) |
+| `benches/` | ngspice decks and post scripts, the controller's RTL bench (`benches/logic/`), the bench wrappers that d_cosim loads (`benches/cosim/`) |
 | `python/paced_ladder/` | numpy measurements: transition steps and DNL, best-fit line with gain and offset error, coherent-FFT SNDR |
-| `signoff/` | the sign-off configuration, the locked limits, and `pending` (every open item) |
-| `docs/` | design-review table, failure notes |
+| `signoff/` | the sign-off configurations (`paced_ladder.toml`: every locked row; `pl_cdac.toml`: the drawn array), the locked limits, and `pending` (every open item) |
+| `sweeps/` | configurations run once outside CI by make targets (corner crossings) |
+| `doc/` | design-review table with the CPU-minutes of each bench, crossing table, notes, failure notes (`doc/failures/`), layout picture |
 
-Interface conventions: output code 0 to 1023, offset binary, rising with VINP - VINN; the sample taken
-in frame k is presented on dout with drdy at the start of frame k+1; drdy stays low until the first
-conversion after calibration; calibration ends (cal_done) 85 cycles after the first clock edge that
-follows RST_N's rise.
+## Ports
+
+pl_core (the analog core; the controller drives its logic inputs):
+
+| Port | Dir | What |
+|---|---|---|
+| vinp, vinn | in | analog inputs, 0.5 V common mode, +-1.0 V differential (100 ohm source each at the bench) |
+| vrefp, vrefn | in | references, 1.0 V and 0 V (25 ohm each, no decoupling outside the macro) |
+| smp | in | sampler on (track); its fall is the sampling instant and opens the switch whatever bst does |
+| bst | in | boost: c1 and c2 of a frame while smp is high (main switch); in calibration, the cal switch's boost after its pre-charge cycle |
+| cal | in | top plates on vmid (calibration); its fall opens the cal switch whatever bst does |
+| strobe | in | the comparator's clock: high decide, low reset (forced reset at the fall) |
+| b3..b0 | in | array bits 9..6; a 1 moves the P bottom plate from VREFP to VREFN and the N one from VREFN to VREFP; sampling state b = 1000 |
+| sm0..sm8, sl0..sl8 | in | string switches, shared by both strings; code 8m + j closes sm<m>, sm<m+1> and sl<j> (m even) or sl<8-j> (m odd) |
+| trim4..trim0, half | in | comparator trim code (trip point rises with it) and the calibration half step (lowers it by half a step) |
+| cmp, cmpn | out | decision (cmp = 1: topp > topn, above the trip point) and its complement, held through reset |
+| rdy | out | one rising edge a strobe, after cmp shows the new decision; low while strobe is low |
+| vdd, vss | | supply |
+
+Inner nets that benches probe: topp, topn (top plates), xp, xn (string outputs), vmid (P string n4),
+and in pl_cdac the bottom plates bp3..bp0, bn3..bn0 (labelled in the layout).
+
+The leaves: pl_sampler (vinp vinn topp topn vmid smp bst cal vdd vss), pl_cdac (topp topn b3 b2 b1
+b0 xp xn vrefp vrefn vdd vss), pl_rstring (lo hi sm0..sm8 sl0..sl8 out vmid vdd vss; the P instance
+has lo = VREFP, hi = VREFN, the N instance the reverse), pl_comp (inp inn clk trim4..trim0 half outp
+outn rdy vdd vss; Vtrip = Vos + k (t - 16 - half / 2)).
+
+The controller (pl_ctrl): clk, rst_n (asynchronous assert, released through two flip-flops), cmp,
+rdy in; smp, bst, cal, strobe, b[3:0], sm[8:0], sl[8:0], trim[4:0], half, dout[9:0], drdy, cal_done
+out.
+
+## Timing
+
+A frame is 14 cycles of the 28 MHz clock (35.7 ns a cycle):
+
+| Cycle | What happens |
+|---|---|
+| c0 | dout takes the code just finished, drdy high for this cycle; the bottom plates and strings return to the sampling state (code 512); smp rises, the sampler a plain transmission gate (bst low) |
+| c1, c2 | track with the boosted switch (bst high) |
+| c3 | smp and bst fall at its rising edge: the sampling instant |
+| c4 .. c13 | strobe high phases: decisions for bits 9..0; the first rdy edge in bit k's window stores cmp and sets bit k-1 as the trial at once; a window with no decision keeps the fallback 1; rdy outside the ten windows is ignored |
+
+The sample taken in frame k is presented on dout with drdy at the start of frame k+1; drdy stays low
+until the first conversion after calibration.
+
+Calibration, from the release of RST_N: cal high (top plates on vmid), the array and strings in the
+sampling state, trim at 10000 and half high. The cal switch is a plain transmission gate through reset
+and the first cycle after the release (it brings the top plates near vmid), and boosted (bst high)
+from the second cycle until cal falls. Two settle cycles, then for trim bit 4 down to 0: one settle
+cycle with the trial bit set, 15 strobes, a majority vote. cal_done rises 85 cycles after the first
+clock edge that follows RST_N's rise (at most 96 allowed), and frame 0 starts.
+
+## Benches
+
+Decks are plain ngspice; signoff supplies the models, corner, seed and cells (`signoff help spec`).
+
+| Bench | What it runs | What it prints |
+|---|---|---|
+| `dnl` | the whole core with the sequencer `benches/cosim/dnl_seq.sv`: for each pair (0, 1023), (63, 64), (255, 256), (511, 512), 3 cycles of track at a zero input, 1 of hold at code 512, 3 at each code; the top plates read 1 ns before each window ends | dnl63_lsb, dnl255_lsb, dnl511_lsb (specification, section 3, DNL) |
+| `settle` | the whole core, a zero input sampled, both strings stepped from code 0 to 32 into their Cx | err30_mv, the worse string 30 ns after the select edge against its value 300 ns after |
+| `dc` | the whole converter with the controller in Icarus (d_cosim): calibration, then the six inputs, each held through its frame's track and changed two cycles after its sampling instant; codes read by the stated latency, drdy checked; fclk is a parameter (42 MHz for the stretch row); `dc_post.py` fits the line | cycles, the six codes, inl_lsb, gain_error_pct, offset_error_lsb |
+| `cal` | comparator, sampler, array and the P string with the controller inside `benches/cosim/cal_wrap.sv`: (1) RST_N low, the wrapper holds the sampler in track and the array at code 512, trim 10000, half off, and strobes the comparator at 50 MHz through a +-12 mV ramp (1.5 mV a strobe); (2) calibration as in the converter; (3) a +-2.4 mV ramp (0.3 mV a strobe) with the trim that calibration left. A trip point is the input midway between the last strobe low and the first high. Run for 30 fixed mismatch seeds at tt | cycles, trim_code, untrimmed_mv, offset_mv, offset_lsb, done_before_ramp |
+| `power` | the whole converter: calibration, then a coherent -1 dBFS tone at 2039/4096 of the sample rate; currents into VDD and VREFP over frames 1 to 8; `power_post.py` synthesises the controller (`flow/synth.tcl`) and runs OpenSTA's report_power on the activity that `benches/cosim/ctrl_vcd.sv` dumps over the same frames | i_analog_ua, i_ctrl_ua, i_total_ua |
+| `logic` | the controller's RTL bench `benches/logic/tb_pl_ctrl.sv` in Icarus, with a behavioural array and comparator and a reference SAR: offsets in the top sixth of a trim step (R3); the first drdy (R8); conversions over the range; answers late, missing or during track (R7); at most three string switches; calibration within 96 cycles; bst in the cal switch's pre-charge | rtl_checks, rtl_fails |
+| `cdac` | pl_cdac alone, top plates held at 0.5 V, bits switched from 1000 to 0111, back, to 1111 and 0111; every plate read 25 ns after each edge against its reference (R1) | cdac_err_lsb |
+| `cdac_weights` | pl_cdac alone, top plates held at the common mode: each bit's charge into the top plates, and the string span on Cx | the weights, the array-alone DNL of the three transitions |
+| `sampler`, `sampler_dc` | pl_sampler alone into the array's load: the sampled near-Nyquist tone (SNDR, gate-oxide voltages); DC injection, hold droop, track tau against level, Ron variation, the cal switch's tau | see the rows |
+| `rstring` | both strings, all 64 codes of the P string (a DC sweep of the code, selects decoded by behavioural sources) | span_err_lsb (R4), step and boundary errors, vmid |
+| `comp` | pl_comp alone at 28 MHz, trip points by bisection (13 halvings of +-80 mV, one strobe a trial): untrimmed trip point, trim steps, range, half step, decision time for 1 mV, cmp lead over rdy, rdy edges | vos_mv, k_mv, kmsb_mv, range_min_mv, half_mv, tdec_ns, lead_ns, nrdy_err, i_avg_ua, nfail |
+| `comp_vos` | the same fixture, the untrimmed trip point alone (30 seeds at ss_cold) | vos_mv, nfail |
+
+`flow/synth.tcl` synthesises the controller on sg13g2_stdcell with the typical Liberty (1.2 V, 25 C):
+`SYNTH_OUT=path/pl_ctrl.v yosys -c flow/synth.tcl` from the project's root.
 
 ## Results
 
@@ -82,31 +160,24 @@ follows RST_N's rise.
 | calibration finished before the cal bench's trimmed ramp starts | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
 <!-- results: end -->
 
-The table is written by `scripts/results_table.py` from a run's `spec/table.md`, and names that run.
-Every figure in it comes from transistor-level simulation of the schematic netlists (the array is not
-drawn yet) or, for `controller_bench`, from the controller's RTL bench. Open items, with their best
-figures, are in `signoff/pending`; `docs/review.md` maps the design-review findings to these rows.
-
-Reported beside the rows, from the same run (bench `dc`, every corner): gain error +4.9 % (ss_cold),
-+5.3 % (tt), +6.0 % (ff_hot), mostly the top-plate parasitic (the sampler's injection adds -0.10 %,
-bench `sampler_dc`); offset error 0 to +0.17 LSB; the untrimmed comparator offset sigma 1.87 mV over
-the 30 seeds of `cal_offset` (1.27 mV over 30 seeds at ss_cold, bench `comp_vos`). Not yet reported:
-the mismatch sigma of the 511/512 step and the comparator's noise (both for the datasheet).
+RESULTS_NOTES
 
 ## Set-up and use
 
 Two commands, from a fresh clone on a machine with the tools below:
 
     make demo     # the main job: the whole converter at the typical corner converts the six DC inputs
-    make test     # pytest, the controller's RTL bench, and signoff run signoff/paced_ladder.toml
+    make test     # pytest, the controller's RTL bench, the drawn array, and every sign-off configuration
 
-`make demo` builds the controller images that ngspice's d_cosim loads (Icarus) and runs
-`signoff sim signoff/paced_ladder.toml dc --corner tt`, which prints the six codes, the calibration
-cycles and the line's figures. `.ci/run` installs the Python packages (`requirements.txt`) and calls
-`make test`.
+`make demo` builds the controller images that ngspice's d_cosim loads (Icarus) and the drawn array,
+and runs `signoff sim signoff/paced_ladder.toml dc --corner tt`, which prints the six codes, the
+calibration cycles and the line's figures. `.ci/run` installs the Python packages
+(`requirements.txt`) and calls `make test`. Other targets, run outside CI: `make layout` (the array's
+GDS and its picture), `make crossings` (the block benches at the corner crossings), `make mismatch`
+(the array's weights over 300 seeds).
 
 Tools the project needs (not part of it): ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus
-Verilog, Yosys with read_slang, OpenSTA (`sta`), Python 3 with numpy and pytest, the IHP SG13G2 kit
-under `$PDK_ROOT`, and **signoff**, the project's sign-off command. Only a `signoff run` whose last
-line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
-pending list.
+Verilog, Yosys with read_slang, OpenSTA (`sta`), KLayout's Python module (`$PYTHON_EXE`), Magic and
+Netgen (through signoff), Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
+**signoff**, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS`
+is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
