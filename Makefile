@@ -1,20 +1,26 @@
 # paced-ladder: build what the benches load, run the main job, run the tests.
-#   make demo    convert the six DC inputs at the typical corner and print the codes
-#   make test    pytest, the controller's RTL bench, and signoff run signoff/paced_ladder.toml
+#   make demo       convert the six DC inputs at the typical corner and print the codes
+#   make test       pytest, the controller's RTL bench, and every sign-off configuration in signoff/
+#   make layout     the drawn capacitor array (build/layout/pl_cdac.gds) and its picture
+#   make crossings  the block benches at the corner crossings, once, outside CI (doc/crossings.md)
+#   make mismatch   the array's weights over 300 fixed seeds, outside CI (doc/mismatch.md)
 # signoff is the project's sign-off command (a tool the project needs, not part of it).
 
-IVERILOG ?= iverilog
-VVP      ?= vvp
-PYTHON   ?= python3
-BUILD    := build
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+PYTHON    ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+BUILD     := build
 
 RTL      := rtl/pl_strdec.sv rtl/pl_ctrl.sv
 COSIM    := $(BUILD)/cosim/pl_ctrl.vvp $(BUILD)/cosim/ctrl_vcd.vvp $(BUILD)/cosim/cal_wrap.vvp \
             $(BUILD)/cosim/dnl_seq.vvp
+GDS      := $(BUILD)/layout/pl_cdac.gds
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim demo test pytest rtl-test signoff clean
+.PHONY: all cosim layout layout-png demo test pytest rtl-test signoff crossings mismatch clean
 
-all: cosim
+all: cosim layout
 
 # What ngspice's d_cosim loads (simulation="ivlng"): one Icarus image a bench top.
 cosim: $(COSIM)
@@ -27,6 +33,16 @@ $(BUILD)/cosim/%.vvp: benches/cosim/%.sv $(RTL)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s $* -o $@ $(RTL) $<
 
+# The drawn array, from source (GDS never committed).
+layout: $(GDS)
+
+$(GDS): layout/pl_cdac.py
+	$(PYTHON_EXE) layout/pl_cdac.py
+
+# The committed picture of the layout (doc/pl_cdac_layout.png), from the same script.
+layout-png: $(GDS)
+	$(PYTHON_EXE) layout/pl_cdac.py --png doc/pl_cdac_layout.png
+
 # The controller's own bench (behavioural array and comparator): the same script that the sign-off
 # command bench `logic` runs; it prints rtl_checks and rtl_fails.
 rtl-test:
@@ -38,13 +54,26 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The main job: the whole converter with its controller at the typical corner, six DC inputs.
-demo: cosim
+demo: cosim layout
 	signoff sim signoff/paced_ladder.toml dc --corner tt --at fclk=28e6 --samples 0 --out build/demo
 
-signoff: cosim
-	signoff run signoff/paced_ladder.toml
+# Every sign-off configuration; each must end SIGNOFF PASS or OPEN.
+signoff: cosim layout
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 test: pytest rtl-test signoff
+
+# Once, outside CI: the block benches at the crossings of the specification's ranges.
+crossings: cosim layout
+	signoff sim sweeps/crossings.toml cdac cdac_weights rstring sampler_dc sampler comp settle --out build/crossings
+	$(PYTHON) scripts/results_table.py build/crossings/spec/table.md --readme doc/crossings.md \
+	    --run "signoff sim sweeps/crossings.toml (make crossings), $$(git rev-parse --short HEAD)"
+
+# Once, outside CI: the drawn array's weights over 300 fixed mismatch seeds at tt.
+mismatch: cosim layout
+	signoff sim signoff/paced_ladder.toml cdac_weights --corner tt --samples 300 --out build/mismatch
+	$(PYTHON) scripts/results_table.py build/mismatch/spec/table.md --readme doc/mismatch.md \
+	    --run "signoff sim signoff/paced_ladder.toml cdac_weights --samples 300 (make mismatch), $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf $(BUILD) spec

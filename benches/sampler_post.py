@@ -1,15 +1,4 @@
-"""Figures of the pl_sampler tone bench (benches/sampler.sp).
-
-Reads $SIGNOFF_DIR/sampler_out.txt (columns: index, d5, d360, cm5; 64 coherent samples of a
-0.891 V differential peak tone, 31 cycles in 64 samples) and prints "name = number" lines:
-  sndr_db       SNDR of d5 (held value 5 ns after the sampling edge): FFT, DC and the signal bin excluded
-  sndr_end_db   the same for d360 (360 ns later, end of a conversion: droop included)
-  h3_lsb_rms    third harmonic of d5 (bin 93 mod 64 = 29), LSB rms (1 LSB = 1.953 mV)
-  nd_lsb_rms    everything but DC and the signal, LSB rms
-  gain_pct      fitted amplitude against 0.891 V, percent (odd part of injection and tracking)
-  cm_mv         mean common mode of d5's samples minus 0.5 V, mV (common part of injection)
-  droop_tone_lsb largest |d360 - d5| over the 64 samples, LSB
-"""
+"""Figures of the pl_sampler tone bench."""
 import os
 import sys
 
@@ -20,6 +9,8 @@ from paced_ladder import measure  # noqa: E402
 
 N, CYC, AMP, LSB = 64, 31, 0.891, 2.0 / 1024
 
+# sampler_out.txt: index, d5 (held value 5 ns after the sampling edge), d360 (360 ns later, the end of a
+# conversion), cm5 (common mode at 5 ns); 64 coherent samples, 31 cycles, 0.891 V differential peak
 rows = np.loadtxt(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sampler_out.txt"), skiprows=1)
 d5, d360, cm5 = rows[:, 1], rows[:, 2], rows[:, 3]
 
@@ -47,10 +38,10 @@ p = spectrum(d5)
 h3bin = (3 * CYC) % N
 h3bin = min(h3bin, N - h3bin)
 amp = np.sqrt(2 * p[CYC])
-print(f"sndr_db = {s5:.3f}")
-print(f"sndr_end_db = {s360:.3f}")
-print(f"h3_lsb_rms = {np.sqrt(p[h3bin]) / LSB:.4f}")
-print(f"nd_lsb_rms = {np.sqrt(nd5) / LSB:.4f}")
-print(f"gain_pct = {100 * (amp / AMP - 1):.4f}")
-print(f"cm_mv = {1000 * (cm5.mean() - 0.5):.4f}")
-print(f"droop_tone_lsb = {np.max(np.abs(d360 - d5)) / LSB:.4f}")
+print(f"sndr_db = {s5:.3f}")  # SNDR of d5: FFT, DC and the signal bin excluded
+print(f"sndr_end_db = {s360:.3f}")  # the same for d360, droop included
+print(f"h3_lsb_rms = {np.sqrt(p[h3bin]) / LSB:.4f}")  # third harmonic of d5 (bin 93 mod 64 = 29), LSB rms
+print(f"nd_lsb_rms = {np.sqrt(nd5) / LSB:.4f}")  # all but DC and the signal, LSB rms
+print(f"gain_pct = {100 * (amp / AMP - 1):.4f}")  # fitted amplitude against 0.891 V: odd injection and tracking
+print(f"cm_mv = {1000 * (cm5.mean() - 0.5):.4f}")  # mean common mode minus 0.5 V: common injection
+print(f"droop_tone_lsb = {np.max(np.abs(d360 - d5)) / LSB:.4f}")  # largest |d360 - d5|
