@@ -1,22 +1,12 @@
-* pl_cdac: the differential 4-bit binary capacitor array of paced-ladder, with its extra unit Cx,
-* its dummy ring and its bottom-plate drivers (architecture.md, "Blocks", pl_cdac; design-review.md R1).
-*
-*   topp topn   top plates (cap_cmim PLUS, the top metal): sampled by pl_sampler, read by pl_comp
-*   b3..b0      SAR bits 9..6 (logic 0/VDD); a 1 moves the P bottom plate from VREFP to VREFN and
-*               the N bottom plate from VREFN to VREFP. Sampling state: b3 = 1, b2..b0 = 0.
-*   xp xn       the outputs of the P and N strings, wired to the bottom plates of Cx_P and Cx_N
-*   vrefp vrefn the references (1.0 V and 0 V through 25 ohm each at the bench)
-*
-* Unit Cu: cap_cmim 7.3 um x 7.3 um = 80 fF (1.5 fF/um2). Mismatch 1 %/sqrt(53.3 um2) = 0.137 % a
-* unit, so the 511/512 step (8Cu against 4+2+1+Cx) has a sigma of about 0.25 LSB. Every unit is its
-* own instance so that each gets its own mismatch draw.
-* Every bottom-plate driver is an inverter with its PMOS source at VREFP and its NMOS source at VREFN
-* (R1): the P driver takes b through an always-on transmission gate, the N driver takes ~b from a
-* local inverter of the same size, so both sides switch together.
-* Wire-load estimates (to be replaced by the extraction once the array is drawn): 30 fF from each top
-* plate to ground (routing over the array and the MIM's fringe), 6 fF from each unit's bottom plate.
+* pl_cdac: differential capacitor array
 
 .subckt pl_cdac topp topn b3 b2 b1 b0 xp xn vrefp vrefn vdd vss
+* The paced-ladder architecture, sections Blocks and Layout of pl_cdac; design review R1.
+* topp/topn: top plates (cap_cmim PLUS). b3..b0: SAR bits 9..6; a 1 moves the P bottom plate from
+* VREFP to VREFN and the N one from VREFN to VREFP (sampling state b3 = 1). xp/xn: string outputs
+* onto Cx. Unit Cu: 7.3 um square cap_cmim, 80 fF; mismatch 1 %/sqrt(53.3 um2) = 0.137 % a unit,
+* so the 511/512 step has a sigma of about 0.25 LSB. Every unit is its own instance (its own draw).
+* Wiring capacitance comes from the extraction of layout/pl_cdac.py (no estimates here).
 
 * ---- P side: units 8, 4, 2, 1 and Cx -------------------------------------------------------------
 * bit 3 (b9, weight 8): eight units on bottom plate bp3
@@ -125,17 +115,4 @@ XDP0p bp0 dp0 vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 XDN0n bn0 dn0 vrefn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ unit driver
 XDN0p bn0 dn0 vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ unit driver
 
-* ---- wire-load estimates (schematic only; the extraction replaces them) --------------------------
-CWTP topp vss 30f   $ top-plate routing and MIM fringe, P
-CWTN topn vss 30f   $ top-plate routing and MIM fringe, N
-CWP3 bp3 vss 48f    $ bottom plates, 6 fF a unit
-CWP2 bp2 vss 24f     $ as above
-CWP1 bp1 vss 12f     $ as above
-CWP0 bp0 vss 6f     $ as above
-CWPX xp vss 6f     $ as above
-CWN3 bn3 vss 48f     $ as above
-CWN2 bn2 vss 24f     $ as above
-CWN1 bn1 vss 12f     $ as above
-CWN0 bn0 vss 6f     $ as above
-CWNX xn vss 6f     $ as above
 .ends pl_cdac
