@@ -4,6 +4,7 @@
 #   make layout     the drawn capacitor array (build/layout/pl_cdac.gds) and its picture
 #   make crossings  the block benches at the corner crossings, once, outside CI (doc/crossings.md)
 #   make mismatch   the array's weights over 300 fixed seeds, outside CI (doc/mismatch.md)
+#   make solver     the dc and power decks against reltol = 1e-4 at 0.1 ns, outside CI (doc/solver-tolerance.md)
 # signoff is the project's sign-off command (a tool the project needs, not part of it).
 
 IVERILOG  ?= iverilog
@@ -18,7 +19,7 @@ COSIM    := $(BUILD)/cosim/pl_ctrl.vvp $(BUILD)/cosim/ctrl_vcd.vvp $(BUILD)/cosi
 GDS      := $(BUILD)/layout/pl_cdac.gds
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout layout-png demo test pytest rtl-test signoff crossings mismatch clean
+.PHONY: all cosim layout layout-png demo test pytest rtl-test signoff crossings mismatch solver clean
 
 all: cosim layout
 
@@ -66,14 +67,21 @@ test: pytest rtl-test signoff
 # Once, outside CI: the block benches at the crossings of the specification's ranges.
 crossings: cosim layout
 	signoff sim sweeps/crossings.toml cdac cdac_weights rstring sampler_dc sampler comp settle --out build/crossings
-	$(PYTHON) scripts/results_table.py build/crossings/spec/table.md --readme doc/crossings.md \
-	    --run "signoff sim sweeps/crossings.toml (make crossings), $$(git rev-parse --short HEAD)"
+	$(PYTHON) scripts/results_table.py build/crossings/spec/table.md --readme doc/crossings.md --config sweeps/crossings.toml \
+	    --run "signoff sim sweeps/crossings.toml (make crossings), $$(date -u +%F), $$(git describe --always --dirty)"
 
 # Once, outside CI: the drawn array's weights over 300 fixed mismatch seeds at tt.
 mismatch: cosim layout
 	signoff sim signoff/paced_ladder.toml cdac_weights --corner tt --samples 300 --out build/mismatch
-	$(PYTHON) scripts/results_table.py build/mismatch/spec/table.md --readme doc/mismatch.md \
-	    --run "signoff sim signoff/paced_ladder.toml cdac_weights --samples 300 (make mismatch), $$(git rev-parse --short HEAD)"
+	$(PYTHON) scripts/results_table.py build/mismatch/spec/table.md --readme doc/mismatch.md --config signoff/paced_ladder.toml \
+	    --run "signoff sim signoff/paced_ladder.toml cdac_weights --samples 300 (make mismatch), $$(date -u +%F), $$(git describe --always --dirty)"
+
+# Once, outside CI: the dc and power decks against a reference with reltol = 1e-4 and the 0.1 ns step.
+solver: cosim layout
+	@mkdir -p $(BUILD)/solver
+	for b in dc power; do sed -e 's/^\.options method=gear .*/.options method=gear reltol=1e-4/' \
+	    -e 's/^\(\.tran 0\.1n {[^}]*}\) 0 0\.3n$$/\1/' benches/$$b.sp > $(BUILD)/solver/$$b.sp; done
+	signoff sim sweeps/solver.toml dc power --samples 0 -j 4 --out $(BUILD)/solver/run
 
 clean:
 	rm -rf $(BUILD) spec

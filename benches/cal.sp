@@ -7,7 +7,7 @@ cal: start-up calibration and the comparator's trip point
 .param tm0 = 20n
 * ramp 1 (untrimmed, reset held): nu strobes across +-ru, from the second strobe on
 .param ru = 12m
-.param nu = 16
+.param nu = 12
 .param tu0 = {tm0 + tm}
 .param tu1 = {tu0 + nu*tm}
 * RST_N rises half a cycle before a clock edge, 40 ns after ramp 1
@@ -17,7 +17,7 @@ cal: start-up calibration and the comparator's trip point
 .param tcd = {td + (ke + 84)*tclk}
 * ramp 2 (trimmed): nt strobes across +-rt; the bench takes the comparator back 10 ns after cal_done
 .param rt = 2.4m
-.param nt = 16
+.param nt = 12
 .param tt0 = {tm0 + ceil((tcd + 55n - tm0) / tm)*tm}
 .param tt1 = {tt0 + nt*tm}
 
@@ -66,8 +66,11 @@ xcomp topp topn strobe t4 t3 t2 t1 t0 half cmp cmpn rdy vdd 0 pl_comp
 btrim trimc 0 v = (v(t4)>{vdd/2} ? 16 : 0) + (v(t3)>{vdd/2} ? 8 : 0) + (v(t2)>{vdd/2} ? 4 : 0)
 + + (v(t1)>{vdd/2} ? 2 : 0) + (v(t0)>{vdd/2} ? 1 : 0)
 
-.options method=gear reltol=1e-3 xtrtol=7
-.tran 0.1n {tt1 + 20n}
+* reltol 1e-4 with steps of at most 0.3 ns: the trip points of reltol 1e-4 at 0.1 ns in about the same
+* time as reltol 1e-3 at 0.1 ns, which stopped with 'timestep too small' on one seed in 30; at reltol
+* 1e-4 the operating point needs more than the default 100 Newton iterations on 5 seeds in 30
+.options method=gear reltol=1e-4 itl1=1000
+.tran 0.1n {tt1 + 20n} 0 0.3n
 .save v(cmp) v(cdone) v(clk_a) v(rst_a) v(trimc)
 .csparam tclkv = {tclk}
 .csparam tmv = {tm}

@@ -1,10 +1,4 @@
 cdac_weights: bit weights of the array alone and its DNL at 511/512, 255/256 and 63/64
-* Top plates held at the 0.5 V common mode by ideal sources. From the sampling state (b3 = 1,
-* b2..b0 = 0, xp at VREFP, xn at VREFN) each bit is switched alone and back, then Cx is driven across
-* the string's span (xp VREFP -> VREFN, xn VREFN -> VREFP). Each top-plate source's current is
-* integrated in the simulation itself (a CCCS into 1 pF, so v(qp) reads picocoulombs with the same
-* integration as the array's own charge), and each weight is the differential charge
-* W = dQ(topp) - dQ(topn) of its 0 -> 1 move. References are ideal: the weights alone are read.
 .options method=gear reltol=1e-6
 vvdd vdd 0 {vdd}
 vvss vss 0 0

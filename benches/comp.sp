@@ -122,7 +122,7 @@ let lead_ns = 1e9*min(tr2 - tp2, tr3 - tn3)
 let rr = v(rdy) gt 0.5
 let nn = length(rr)
 let dr = rr[1,nn-1] - rr[0,nn-2]
-let nup = mean(dr gt 0.5)*(nn-1)
+let nup = floor(mean(dr gt 0.5)*(nn-1) + 0.5)
 let nrdy_err = nup - 10
 meas tran iavg avg i(vdd) from=37.714n to=323.43n
 let i_avg_ua = -1e6*iavg

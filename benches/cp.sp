@@ -1,18 +1,10 @@
 cp: the top-plate parasitic by a charge run
 .include $ROOT/design/pl_core.spice
-* the whole core in hold (smp, bst, cal low), the comparator in reset (strobe low), string code 0;
-* beside it the array alone (xarr), its top plates as the core's. Each top plate hangs on the bench
-* through an ideal switch to 0.5 V, closed until tf.
-*   t1: bits 2 and 1 of both sides switch (b 0000 -> 0110) with the top plates held: the charge
-*       that the held source takes is 6 Cu VREF a side (Cu as the array draws it, with its wiring)
-*   t2: back to 0000; tf: the switches open, the top plates float at 0.5 V
-*   t3: b 0000 -> 0110 again: each top plate moves by 6 Cu VREF / Ctot, Ctot = 16 Cu + Cp
-* Cp = Ctot - 16 Cu; g = 16 Cu / Ctot scales the DAC (not the input): gain error 1/g - 1, and the
-* codes reach 0 and 1023 at +-g VREF.
 .param t1 = 50n
 .param t2 = 150n
 .param tf = 200n
 .param t3 = 250n
+* t1: bits 2 and 1 switch with the top plates held; t2: back; tf: the holds open; t3: they switch again
 
 vvdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 1

@@ -68,8 +68,10 @@ bcode code 0 v = (v(d9)>{vdd/2} ? 512 : 0) + (v(d8)>{vdd/2} ? 256 : 0) + (v(d7)>
 btrim trimc 0 v = (v(t4)>{vdd/2} ? 16 : 0) + (v(t3)>{vdd/2} ? 8 : 0) + (v(t2)>{vdd/2} ? 4 : 0)
 + + (v(t1)>{vdd/2} ? 2 : 0) + (v(t0)>{vdd/2} ? 1 : 0)
 
-.options method=gear reltol=1e-3 xtrtol=7
-.tran 0.1n {tf0 + 98*tclk}
+* reltol 1e-4 with steps of at most 0.3 ns gives the six codes and the trim code of reltol 1e-4 at 0.1 ns
+* at every corner, where reltol 1e-3 moved two codes at ff_hot (doc/solver-tolerance.md)
+.options method=gear reltol=1e-4 xtrtol=7
+.tran 0.1n {tf0 + 85*tclk} 0 0.3n
 .save v(code) v(drdy) v(cdone) v(rst_a) v(clk_a) v(trimc)
 
 .csparam tclkv = {tclk}

@@ -14,6 +14,8 @@ vinn vinn_s 0 0.5
 rinn vinn_s vinn 100
 
 * sample (track 10..110 ns, boost from 46 ns), then hold in the sampling state, b = 1000
+* cal holds the top plates on vmid for the first 5 ns, so the operating point has no floating plate
+vcal cal 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 vsmp smp 0 pwl(0 0 10n 0 10.1n {vdd} 110n {vdd} 110.1n 0)
 vbst bst 0 pwl(0 0 46n 0 46.1n {vdd} 110n {vdd} 110.1n 0)
 vb3 b3 0 {vdd}
@@ -24,7 +26,7 @@ vsm4 sm4 0 pwl(0 0 {ts} 0 {ts+0.1n} {vdd})
 vsm5 sm5 0 pwl(0 0 {ts} 0 {ts+0.1n} {vdd})
 vsl0 sl0 0 {vdd}
 vt4 trim4 0 {vdd}
-xcore vinp vinn vrefp vrefn smp bst 0 0 b3 0 0 0
+xcore vinp vinn vrefp vrefn smp bst cal 0 b3 0 0 0
 + sm0 sm1 0 0 sm4 sm5 0 0 0 sl0 0 0 0 0 0 0 0 0
 + trim4 0 0 0 0 0 cmp cmpn rdy vdd 0 pl_core
 

@@ -1,8 +1,4 @@
 """pl_cdac layout: the differential capacitor array."""
-# Run: $PYTHON_EXE layout/pl_cdac.py [--png doc/pl_cdac_layout.png]; writes build/layout/pl_cdac.gds.
-# Drawn as the paced-ladder architecture, section Layout of pl_cdac, asks: cmim units at a 12 um
-# pitch, 4 x 8 core in a ring of 28 dummies, top plates on TopMetal1, bottom plates on Metal5 and
-# down to Metal3 tracks under the array, the drivers and bit-path gates in one row below it.
 import os
 import sys
 

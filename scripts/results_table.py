@@ -1,18 +1,80 @@
-"""Writes the README's table of results from a sign-off run."""
+"""Writes a table of results from a sign-off run into a document."""
 import argparse
 import datetime
 import os
+import re
 import sys
+import tomllib
 
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
+BLOCKS = ("pl_sampler", "pl_rstring", "pl_comp")
+
+
+def load_config(path, seen=None):
+    """The configuration with its includes, as lists of benches and rows."""
+    seen = seen or set()
+    if path in seen:
+        return [], []
+    seen.add(path)
+    data = tomllib.load(open(path, "rb"))
+    benches, rows = list(data.get("bench", [])), list(data.get("spec", []))
+    inc = data.get("include", [])
+    for sub in [inc] if isinstance(inc, str) else inc:
+        b, r = load_config(sub, seen)
+        benches += b
+        rows += r
+    return benches, rows
+
+
+def view_of(bench, layouts):
+    """Which view of each block a bench simulates: read from the cells its deck instantiates."""
+    if "command" in bench:
+        return "RTL" if "logic" in bench["name"] else "own command"
+    deck = re.sub(r"\n\+", " ", open(bench["deck"]).read())
+    used = set(re.findall(r"^\s*x\S*\s[^\n]*?\b(pl_\w+)\s*$", deck, re.M | re.I))
+    if "pl_core" in used:
+        used |= {"pl_cdac", *BLOCKS}
+    drawn = sorted(c for c in used if c in layouts)
+    rest = sorted(c for c in used if c not in layouts and c != "pl_core")
+    if drawn and rest:
+        return "extracted " + ", ".join(drawn) + "; schematic " + ", ".join(rest)
+    if drawn:
+        return "extracted " + ", ".join(drawn)
+    return "schematic"
+
+
+def add_views(table, config):
+    """Adds a column 'View' after 'Unit', matched to the table's rows by their words (about)."""
+    benches, rows = load_config(config)
+    layouts = {c["name"] for c in tomllib.load(open(config, "rb")).get("cell", []) if "layout" in c}
+    by_bench = {b["name"]: b for b in benches}
+    about = {}
+    for r in rows:
+        bench = by_bench.get(r["figure"].split(".")[0])
+        about[r.get("about", r["name"])] = view_of(bench, layouts) if bench else "not built"
+    out = []
+    for line in table.splitlines():
+        cells = line.split(" | ")
+        if line.startswith("| Row |"):
+            cells.insert(4, "View")
+        elif line.startswith("|---"):
+            cells = ["|" + "---|" * (line.count("|") - 1 + 1)]
+        else:
+            name = cells[0][2:]
+            if name not in about:
+                raise SystemExit(f"results_table: no row of {config} reads '{name}'")
+            cells.insert(4, about[name])
+        out.append(" | ".join(cells))
+    return "\n".join(out)
 
 
 def main():
-    ap = argparse.ArgumentParser(description="Replaces what stands between the README's markers '<!-- results: begin -->' and '<!-- results: end -->' with the run's table, under a line naming the run.")
+    ap = argparse.ArgumentParser(description="Replaces what stands between the markers '<!-- results: begin -->' and '<!-- results: end -->' with the run's table, under a line naming the run.")
     ap.add_argument("table", nargs="?", default="build/signoff/paced_ladder/spec/table.md")
     ap.add_argument("--run", default=None, help="the run that made the table, in words")
     ap.add_argument("--readme", default="README.md")
+    ap.add_argument("--config", default=None, help="the run's configuration: adds the column View")
     args = ap.parse_args()
     if not os.path.isfile(args.table):
         print(f"results_table: no table at {args.table}", file=sys.stderr)
@@ -21,11 +83,13 @@ def main():
     if not table.startswith("|"):
         print(f"results_table: {args.table} holds no table", file=sys.stderr)
         return 1
+    if args.config:
+        table = add_views(table, args.config)
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(args.table), datetime.timezone.utc)
     run = args.run or f"{args.table}, written {stamp:%Y-%m-%d %H:%M} UTC"
     text = open(args.readme).read()
     if BEGIN not in text or END not in text:
-        print("results_table: the README has no results markers", file=sys.stderr)
+        print("results_table: the document has no results markers", file=sys.stderr)
         return 1
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)

@@ -41,7 +41,7 @@ the -1 dBFS tone (0.891 V peak) stay inside.
 | `benches/` | ngspice decks and post scripts, the controller's RTL bench (`benches/logic/`), the bench wrappers that d_cosim loads (`benches/cosim/`) |
 | `python/paced_ladder/` | numpy measurements: transition steps and DNL, best-fit line with gain and offset error, coherent-FFT SNDR |
 | `signoff/` | the sign-off configurations (`paced_ladder.toml`: every locked row; `pl_cdac.toml`: the drawn array), the locked limits, and `pending` (every open item) |
-| `sweeps/` | configurations run once outside CI by make targets (corner crossings) |
+| `sweeps/` | configurations run once outside CI by make targets (corner crossings, solver reference) |
 | `doc/` | design-review table with the CPU-minutes of each bench, crossing table, notes, failure notes (`doc/failures/`), layout picture |
 
 ## Ports
@@ -105,15 +105,31 @@ Decks are plain ngspice; signoff supplies the models, corner, seed and cells (`s
 | `dnl` | the whole core with the sequencer `benches/cosim/dnl_seq.sv`: for each pair (0, 1023), (63, 64), (255, 256), (511, 512), 3 cycles of track at a zero input, 1 of hold at code 512, 3 at each code; the top plates read 1 ns before each window ends | dnl63_lsb, dnl255_lsb, dnl511_lsb (specification, section 3, DNL) |
 | `settle` | the whole core, a zero input sampled, both strings stepped from code 0 to 32 into their Cx | err30_mv, the worse string 30 ns after the select edge against its value 300 ns after |
 | `dc` | the whole converter with the controller in Icarus (d_cosim): calibration, then the six inputs, each held through its frame's track and changed two cycles after its sampling instant; codes read by the stated latency, drdy checked; fclk is a parameter (42 MHz for the stretch row); `dc_post.py` fits the line | cycles, the six codes, inl_lsb, gain_error_pct, offset_error_lsb |
-| `cal` | comparator, sampler, array and the P string with the controller inside `benches/cosim/cal_wrap.sv`: (1) RST_N low, the wrapper holds the sampler in track and the array at code 512, trim 10000, half off, and strobes the comparator at 50 MHz through a +-12 mV ramp (1.5 mV a strobe); (2) calibration as in the converter; (3) a +-2.4 mV ramp (0.3 mV a strobe) with the trim that calibration left. A trip point is the input midway between the last strobe low and the first high. Run for 30 fixed mismatch seeds at tt | cycles, trim_code, untrimmed_mv, offset_mv, offset_lsb, done_before_ramp |
+| `cal` | comparator, sampler, array and the P string with the controller inside `benches/cosim/cal_wrap.sv`: (1) RST_N low, the wrapper holds the sampler in track and the array at code 512, trim 10000, half off, and strobes the comparator at 50 MHz through a +-12 mV ramp (2 mV a strobe); (2) calibration as in the converter; (3) a +-2.4 mV ramp (0.4 mV a strobe) with the trim that calibration left. A trip point is the input midway between the last strobe low and the first high. Run for 30 fixed mismatch seeds at tt | cycles, trim_code, untrimmed_mv, offset_mv, offset_lsb, done_before_ramp |
 | `power` | the whole converter: calibration, then a coherent -1 dBFS tone at 2039/4096 of the sample rate; currents into VDD and VREFP over frames 1 to 8; `power_post.py` synthesises the controller (`flow/synth.tcl`) and runs OpenSTA's report_power on the activity that `benches/cosim/ctrl_vcd.sv` dumps over the same frames | i_analog_ua, i_ctrl_ua, i_total_ua |
+| `cp` | the whole core in hold (comparator in reset, string at code 0) and beside it pl_cdac alone, each top plate held at 0.5 V by an ideal switch: bits 2 and 1 switch with the plates held (the charge is 6 Cu VREF a side, Cu as drawn), back, the switches open, and the bits switch again with the plates floating (each moves by 6 Cu VREF / (16 Cu + Cp)) | cu_core_ff, Cp of the core and of the array alone a side, g_core = 16 Cu / (16 Cu + Cp), gain_err_cp_pct, fullscale_v = g VREF |
 | `logic` | the controller's RTL bench `benches/logic/tb_pl_ctrl.sv` in Icarus, with a behavioural array and comparator and a reference SAR: offsets in the top sixth of a trim step (R3); the first drdy (R8); conversions over the range; answers late, missing or during track (R7); at most three string switches; calibration within 96 cycles; bst in the cal switch's pre-charge | rtl_checks, rtl_fails |
 | `cdac` | pl_cdac alone, top plates held at 0.5 V, bits switched from 1000 to 0111, back, to 1111 and 0111; every plate read 25 ns after each edge against its reference (R1) | cdac_err_lsb |
-| `cdac_weights` | pl_cdac alone, top plates held at the common mode: each bit's charge into the top plates, and the string span on Cx | the weights, the array-alone DNL of the three transitions |
+| `cdac_weights` | pl_cdac alone, top plates held at 0.5 V by ideal sources, ideal references: from the sampling state each bit switches alone and back, then Cx is driven across the string's span; each top-plate source's current is integrated in the simulation (a CCCS into 1 pF), and a weight is the differential charge dQ(topp) - dQ(topn) of its 0 -> 1 move | the weights in units, the array-alone DNL of the 511/512, 255/256 and 63/64 transitions |
 | `sampler`, `sampler_dc` | pl_sampler alone into the array's load: the sampled near-Nyquist tone (SNDR, gate-oxide voltages); DC injection, hold droop, track tau against level, Ron variation, the cal switch's tau | see the rows |
 | `rstring` | both strings, all 64 codes of the P string (a DC sweep of the code, selects decoded by behavioural sources) | span_err_lsb (R4), step and boundary errors, vmid |
 | `comp` | pl_comp alone at 28 MHz, trip points by bisection (13 halvings of +-80 mV, one strobe a trial): untrimmed trip point, trim steps, range, half step, decision time for 1 mV, cmp lead over rdy, rdy edges | vos_mv, k_mv, kmsb_mv, range_min_mv, half_mv, tdec_ns, lead_ns, nrdy_err, i_avg_ua, nfail |
 | `comp_vos` | the same fixture, the untrimmed trip point alone (30 seeds at ss_cold) | vos_mv, nfail |
+
+## Layout of pl_cdac
+
+`make layout` runs `$PYTHON_EXE layout/pl_cdac.py`, which draws the array on the kit's PCells (cmim,
+nmos, pmos) and writes `build/layout/pl_cdac.gds`; `make layout-png` also writes the picture
+`doc/pl_cdac_layout.png`. It follows the paced-ladder architecture, section Layout of pl_cdac: cmim
+units at a 12 um pitch, a 4 x 8 core in a ring of 28 dummies, top plates on TopMetal1, bottom plates
+on Metal5 and down to Metal3 tracks under the array, the bottom-plate drivers in one row below it.
+The core's columns are single-sided (P N N P P N N P), so each top-plate bus runs between units of its
+own side only, and every bit has the same mix of neighbours (the script prints it). Every port and
+the bottom plates bp3..bp0, bn3..bn0 are labelled on metal in the top cell.
+
+![pl_cdac layout](doc/pl_cdac_layout.png)
+
+LAYOUT_FIGURES
 
 `flow/synth.tcl` synthesises the controller on sg13g2_stdcell with the typical Liberty (1.2 V, 25 C):
 `SYNTH_OUT=path/pl_ctrl.v yosys -c flow/synth.tcl` from the project's root.
@@ -173,8 +189,9 @@ Two commands, from a fresh clone on a machine with the tools below:
 and runs `signoff sim signoff/paced_ladder.toml dc --corner tt`, which prints the six codes, the
 calibration cycles and the line's figures. `.ci/run` installs the Python packages
 (`requirements.txt`) and calls `make test`. Other targets, run outside CI: `make layout` (the array's
-GDS and its picture), `make crossings` (the block benches at the corner crossings), `make mismatch`
-(the array's weights over 300 seeds).
+GDS), `make layout-png` (its picture), `make crossings` (the block benches at the corner crossings,
+doc/crossings.md), `make mismatch` (the array's weights over 300 seeds, doc/mismatch.md), `make
+solver` (the dc and power decks against a reltol 1e-4 reference, doc/solver-tolerance.md).
 
 Tools the project needs (not part of it): ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus
 Verilog, Yosys with read_slang, OpenSTA (`sta`), KLayout's Python module (`$PYTHON_EXE`), Magic and

@@ -6,4 +6,5 @@ Cause: the pull-down (MGD, MQD) let go of g (q) in the same instant as p (pq) fe
 coupled through M8's gate into the floating g before M8 conducted, and MGD's own gate edge kicked xg.
 Fix: smpb (smp's polarity) now moves one stage before smpn, and phb = NOR(bstn, s0) one stage before
 phbn, so p (pq) is already low and M8 (M8Q) on when the pull-down lets go; I2's NMOS is weak (0.5u)
-so smpn falls late at c0. Left: edge kicks of up to 6 % of VDD for about 100 ps (README.md).
+so smpn falls late at c0. Left then: edge kicks of up to 6 % of VDD for about 100 ps; row sampler_oxide was met later by
+keeping g below VDD in c0 (g-at-vdd-in-c0.md).
