@@ -5,7 +5,7 @@ Each finding of the reviews: the failing case, its severity, the fix or the reas
 bench, row or test that covers it with its result. R1 to R10 are the design review of the
 architecture's first version; C1 and C2 the two cases of the second review; L1 to L5 the layout and
 model review (the paced-ladder design-review record). Rows are those of ``signoff/paced_ladder.toml``
-and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results: RESULTS_RUN.
+and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results: the CI run on a clean clone of commit 18fa264 (2026-12-23, ``signoff run`` of both configurations: paced_ladder SIGNOFF OPEN, pl_cdac SIGNOFF PASS), the drawn array simulated from its C-only extraction in every bench that holds it; other runs are named where they are used.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results
      - serious
      - every driver PMOS at VREFP and NMOS at VREFN; the N side takes ~b from a local inverter
      - bench ``cdac``, row ``cdac_plates`` (every plate within 0.1 LSB 25 ns after it switches, every
-       corner): R1_RESULT; rows ``dnl_*``
+       corner): met, at most 0.0011 LSB (ff_hot), extracted array; rows ``dnl_*``
    * - R2
      - the transfer formula scaled the input by g
      - serious
@@ -34,24 +34,24 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results
        budgets
      - rows ``trim_step``, ``trim_range`` (every corner), ``cal_offset`` (30 seeds),
        ``untrimmed_sigma``, ``untrimmed_sigma_cold``; the RTL bench's offsets in the top sixth of a
-       step (row ``logic_bench``): R3_RESULT
+       step (row ``logic_bench``): met: trim step at most 1.97 mV (ff_hot) against 2.54, trim range at least 15.6 mV (ss_cold) against 13.5, trimmed offset within +-0.31 LSB over 30 seeds, untrimmed sigma 2.33 mV (tt) and 1.27 mV (ss_cold) against 3, RTL bench 0 failed of 1344 checks
    * - R4
      - the main-string switches' resistance compresses the sub-string span
      - serious
      - budget 14 Ron_SM / (8 Rs) <= 0.2 LSB; SM gates sized for it at ss_cold
-     - bench ``rstring``, row ``string_span`` (every corner): R4_RESULT
+     - bench ``rstring``, row ``string_span`` (every corner): met, within -0.0077..0.0071 LSB against +-0.2
    * - R5
      - the sampler was budgeted for settling, not linearity, and is nearly off at ss_cold
      - serious
      - boosted transmission gate; Ron variation x C <= 0.3 ns
      - bench ``sampler`` (row ``sampler_sndr``, the sampled tone) and ``sampler_dc`` (rows
-       ``sampler_ron_variation``, ``sampler_track_tau``); ``dc_line`` at ss_cold: R5_RESULT
+       ``sampler_ron_variation``, ``sampler_track_tau``); ``dc_line`` at ss_cold: met: tone SNDR at least 78.2 dB (ss_cold) against 66.7, Ron variation x C at most 0.127 ns against 0.3, track tau at most 1.35 ns; ``dc_line`` at most 0.70 LSB (ff_hot) against 2
    * - R6
      - the sampler's charge injection is a gain error, not only an offset
      - moderate
      - the gain budget counts injection; the model will take the sampler's transfer
      - bench ``dc`` prints the gain error at every corner, ``sampler_dc`` the injection's part:
-       R6_RESULT
+       gain error of the six codes 5.5 % (ss_cold) to 6.8 % (ff_hot), offset error 0 to -0.17 LSB; the charge run's share from Cp alone is 5.6 to 7.0 % (L2)
    * - R7
      - the ready edge could clock the SAR register at any time
      - serious
@@ -59,7 +59,7 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results
        cmp valid before rdy
      - the RTL bench (late, missing and in-track answers; row ``logic_bench``, planted fault
        ``tests/faults/late_rdy_taken.patch``); rows ``comp_cmp_before_rdy``,
-       ``comp_one_rdy_a_strobe``: R7_RESULT
+       ``comp_one_rdy_a_strobe``: met: cmp valid at least 0.081 ns before rdy (ff_hot), one rdy edge a strobe at every corner; the planted fault is caught
    * - R8
      - the first drdy after calibration carried no conversion
      - moderate
@@ -69,13 +69,13 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results
      - the string's settling budget had no margin
      - moderate
      - tau <= 4.5 ns at ss_cold; 0.25 LSB split between string and array
-     - row ``string_settle`` (every corner, extracted load): R9_RESULT; the mid-tap tau budget is
+     - row ``string_settle`` (every corner, extracted load): met, at most 0.57 mV (ss_cold) against 3.9 mV; at the corner crossings at most 0.72 mV (``doc/crossings.md``); the mid-tap tau budget is
        missed (pending)
    * - R10
      - the run-time budget covered one transient, not the suite
      - moderate
      - budgets for the whole-converter transient, the cal seeds and the suite
-     - the CPU-minutes table below: R10_RESULT
+     - the CPU-minutes table below: the suite took 209.3 CPU-minutes against 150 and a cal seed about 4.3 against 1 (open in ``signoff/pending``: budget_runtime_suite, budget_runtime_cal_seed; ``doc/failures/cal-deck-runtime.md``); the whole-converter transient of the power bench 8.8 against 6 (budget_runtime_power)
    * - C1
      - the boosted sampler overstressed the gate oxide at the start of tracking (about 2.2 V)
      - serious
@@ -83,13 +83,13 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results
        PMOS's gate on g, so g sits below VDD in c0; the bootstrapped cal switch is pre-charged as a
        plain gate for a cycle before its boost
      - rows ``sampler_oxide`` (the tone run) and ``sampler_cal_oxide`` (a calibration that starts at
-       the rails), every corner: C1_RESULT
+       the rails), every corner: met: main switch at most 0.971 x VDD (ss_cold), cal switch at most 0.963 x VDD (ss_cold); at the corner crossings at most 0.953 and 0.949 (``doc/crossings.md``)
    * - C2
      - the capacitive trim lost its range at 1.08 V and -40 C
      - serious
      - current-source tail from a static reference; six 5 um fingers a side
      - rows ``trim_step``, ``trim_range`` (every corner), ``untrimmed_sigma_cold`` (30 seeds at
-       ss_cold): C2_RESULT
+       ss_cold): met: range at least 15.6 mV at ss_cold (14.6 mV at the crossing ss with bcs passives) against 13.5; untrimmed sigma at ss_cold 1.27 mV against 3
    * - L1
      - the model's array equation ran the string backwards and halved the bits
      - serious
@@ -99,15 +99,15 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results
      - Cp from the array alone misses the comparator's and the sampler's loads
      - serious
      - Cp from a charge run on pl_core with the extracted array
-     - bench ``cp`` (rows ``core_cp``, ``core_fullscale``) gives Cp and the array's share: L2_RESULT;
+     - bench ``cp`` (rows ``core_cp``, ``core_fullscale``) gives Cp and the array's share: Cp 82.7 fF (tt) to 88.3 fF (ff_hot) on the larger side against 80 fF, of which the array's wiring is 55 fF (topp) and 39 fF (topn); gain error 5.6 to 7.0 %, full scale +-0.934 V (ff_hot) to +-0.947 V (ss_cold): rows ``core_cp`` and ``core_fullscale`` missed, open in ``signoff/pending`` (``doc/failures/top-plate-parasitic-over-budget.md``);
        the model's use of it is not built yet
    * - L3
      - the unit map cancels gradients but not the neighbour coupling that the extraction adds
      - serious
      - single-sided columns with a bus in every other gap, each bit with the same neighbour mix
        (``layout/pl_cdac.py`` prints it)
-     - the extraction's cross couplings C(topp, bn_k) and C(topn, bp_k): L3_COUPLING; row
-       ``dnl511_array`` of ``signoff/pl_cdac.toml`` and rows ``dnl_*`` on the extraction: L3_RESULT
+     - the extraction's cross couplings C(topp, bn_k) and C(topn, bp_k): 58.7, 29.3, 14.7, 7.3 and 7.3 aF for bits 3 to 0 and Cx, the same on both sides and at every corner, in proportion to the weights (README, Layout of pl_cdac); row
+       ``dnl511_array`` of ``signoff/pl_cdac.toml`` and rows ``dnl_*`` on the extraction: ``dnl511_array`` -0.0029 to -0.0020 LSB against +-0.2 (SIGNOFF PASS), ``dnl_511`` -0.010 to 0.008 LSB, ``dnl_255`` at most 0.007, ``dnl_63`` 0.031 to 0.075 LSB against +-0.7; mismatch sigma of the 511/512 step 0.277 LSB over the 30 seeds, 0.256 over 300 (``doc/mismatch.md``)
    * - L4
      - the model's block runs broke the run-time budget
      - moderate
@@ -130,4 +130,28 @@ fault) is one line. Budgets: whole-converter transient at most 6 CPU-minutes, a 
 the suite at most 150.
 
 .. cpu-minutes: begin
+
+From the CI run on a clean clone of commit 18fa264, 2026-12-23 (8 workers on 8 cores; the whole of .ci/run took 1652 s of wall time); the pl_cdac line is the sum of the five checks' times that signoff printed (DRC 6 s, LVS 1 s, extraction 1 s, its row 5 s, its fault 2 s).
+
+===============================================  ====  ===========  =========
+Bench                                            Runs  CPU-minutes  Longest
+===============================================  ====  ===========  =========
+cal                                                33        142.3       5.34
+dc                                                  6         36.4       6.46
+power                                               1          8.8       8.82
+sampler                                             3          4.6       1.72
+comp_vos                                           33          3.8       0.15
+dnl                                                 3          3.7       1.34
+comp                                                3          3.2       1.11
+sampler_dc                                          3          1.7       0.66
+settle                                              3          1.6       0.57
+cdac_weights                                       30          1.6       0.08
+cp                                                  3          1.0       0.36
+pl_cdac.toml (DRC, LVS, extraction, row, fault)     1          0.2       0.25
+cdac                                                3          0.2       0.06
+rstring                                             3          0.1       0.03
+logic                                               1          0.0       0.00
+whole suite                                       129        209.3
+===============================================  ====  ===========  =========
+
 .. cpu-minutes: end
