@@ -14,7 +14,12 @@ Attempt 4: reltol 1e-4 with a largest step of 0.3 ns (and 12 strobes a ramp) for
 time on 8 cores (2026-12-23, signoff sim signoff/paced_ladder.toml cal): 4.0 to 4.8 minutes a run,
 121 CPU-minutes in all; five seeds needed more Newton iterations for the operating point
 (doc/failures/cal-op-iterations.md). A run alone is about 1.7 times faster than eight side by side
-on this machine, so the budget counts the machine's sharing as well. The deck now runs so.
+on this machine, so the budget counts the machine's sharing as well. The deck now runs so; in the
+CI run of 18fa264 the 33 runs took 142.3 CPU-minutes (4.3 a run).
+Attempt 5: xtrtol 7 beside reltol 1e-4 (as the dc deck runs), 33 runs (2026-12-23, signoff sim
+signoff/paced_ladder.toml cal, build/me/calx): 88 CPU-minutes, but four seeds (5, 8, 14, 27) stopped
+with 'timestep too small' and five others moved a trip point by one ramp step (the trimmed one by
+0.4 mV, or the untrimmed one by 2 mV) against the CI run, with the same trim codes: rejected.
 Cause: the deck is about 45,000 time points of 0.1 ns over 3.9 us (calibration alone is 3.0 us), at
 about 3.3 ms a point for some 250 PSP transistors; the comparator near its trip point needs the small
 step.
