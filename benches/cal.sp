@@ -66,9 +66,9 @@ xcomp topp topn strobe t4 t3 t2 t1 t0 half cmp cmpn rdy vdd 0 pl_comp
 btrim trimc 0 v = (v(t4)>{vdd/2} ? 16 : 0) + (v(t3)>{vdd/2} ? 8 : 0) + (v(t2)>{vdd/2} ? 4 : 0)
 + + (v(t1)>{vdd/2} ? 2 : 0) + (v(t0)>{vdd/2} ? 1 : 0)
 
-* reltol 1e-4 with steps of at most 0.3 ns: the trip points of reltol 1e-4 at 0.1 ns in about the same
-* time as reltol 1e-3 at 0.1 ns, which stopped with 'timestep too small' on one seed in 30; at reltol
-* 1e-4 the operating point needs more than the default 100 Newton iterations on 5 seeds in 30
+* reltol 1e-4 with steps of at most 0.3 ns: the trip points of reltol 1e-4 at 0.1 ns; reltol 1e-3 stopped
+* with 'timestep too small' on one seed in 30. At reltol 1e-4 the operating point needs more than the
+* default 100 Newton iterations on 5 seeds in 30 (doc/failures/cal-deck-runtime.md, cal-op-iterations.md)
 .options method=gear reltol=1e-4 itl1=1000
 .tran 0.1n {tt1 + 20n} 0 0.3n
 .save v(cmp) v(cdone) v(clk_a) v(rst_a) v(trimc)

@@ -4,6 +4,8 @@ import collections
 import os
 import sys
 
+from results_table import replace_between
+
 BEGIN = ".. cpu-minutes: begin"
 END = ".. cpu-minutes: end"
 
@@ -56,13 +58,8 @@ def main():
     for e in a.extra:
         name, _, minutes = e.partition("=")
         extra.append((name, float(minutes)))
-    text = open(a.doc).read()
-    if BEGIN not in text or END not in text:
-        sys.exit(f"cpu_minutes: markers missing in {a.doc}")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    body = [BEGIN, "", f"From {a.run}.", ""] + table(runs(a.spec), extra) + ["", END]
-    open(a.doc, "w").write(head + "\n".join(body) + tail)
+    body = ["", "", f"From {a.run}.", ""] + table(runs(a.spec), extra) + ["", ""]
+    replace_between(a.doc, BEGIN, END, "\n".join(body))
 
 
 if __name__ == "__main__":
