@@ -5,6 +5,8 @@
 #   make crossings  the block benches at the corner crossings, once, outside CI (doc/crossings.md)
 #   make mismatch   the array's weights over 300 fixed seeds, outside CI (doc/mismatch.md)
 #   make solver     the dc and power decks against reltol = 1e-4 at 0.1 ns, outside CI (doc/solver-tolerance.md)
+#   make linearity  DNL and INL over every code on the model at the three corners, outside CI (doc/linearity.md)
+#   make plots      the datasheet's plots (doc/*.png) from the runs of make linearity
 # signoff is the project's sign-off command (a tool the project needs, not part of it).
 
 IVERILOG  ?= iverilog
@@ -19,7 +21,7 @@ COSIM    := $(BUILD)/cosim/pl_ctrl.vvp $(BUILD)/cosim/ctrl_vcd.vvp $(BUILD)/cosi
 GDS      := $(BUILD)/layout/pl_cdac.gds
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout layout-png demo test pytest rtl-test signoff crossings mismatch solver clean
+.PHONY: all cosim layout layout-png demo test pytest rtl-test signoff crossings mismatch solver linearity plots clean
 
 all: cosim layout
 
@@ -82,6 +84,20 @@ solver: cosim layout
 	for b in dc power; do sed -e 's/^\.options method=gear .*/.options method=gear reltol=1e-4/' \
 	    -e 's/^\(\.tran 0\.1n {[^}]*}\) 0 0\.3n$$/\1/' benches/$$b.sp > $(BUILD)/solver/$$b.sp; done
 	signoff sim sweeps/solver.toml dc power --samples 0 -j 4 --out $(BUILD)/solver/run
+
+# Once, outside CI: DNL and INL over every code on the model, at each corner (failures recorded too).
+linearity: cosim layout
+	signoff sim sweeps/linearity.toml linearity -j 3 --out $(BUILD)/linearity; \
+	$(PYTHON) scripts/results_table.py $(BUILD)/linearity/spec/table.md --readme doc/linearity.md --config sweeps/linearity.toml \
+	    --run "signoff sim sweeps/linearity.toml linearity (make linearity), $$(date -u +%F), $$(git describe --always --dirty)"
+
+# The datasheet's plots, from the runs of make linearity: DNL and INL at each corner, the transfer curve
+# and the spectrum of the near-Nyquist tone at tt.
+LIN := $(BUILD)/linearity/spec/linearity
+plots:
+	$(PYTHON) scripts/datasheet_plots.py --dnl tt=$(LIN)/tt/dnl.csv --dnl ss_cold=$(LIN)/ss_cold/dnl.csv \
+	    --dnl ff_hot=$(LIN)/ff_hot/dnl.csv --transfer $(LIN)/tt/transfer.csv --fft $(LIN)/tt/fft_codes.txt \
+	    --out doc --run "make linearity, $$(date -u +%F), $$(git describe --always --dirty)"
 
 clean:
 	rm -rf $(BUILD) spec

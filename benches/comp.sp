@@ -36,12 +36,13 @@ set noaskquit
 save v(outp)
 setplot const
 let nfail = 0
-* cases: codes, halves
-compose codes values 16 15 17 0 31 16
-compose halves values 0 0 0 0 0 1
-let trips = vector(6)
+* cases: codes, halves; 18, 20 and 24 complete the model's seven points (16 with each trim bit
+* toggled: 0, 17, 18, 20, 24), against which codes 15 and 31 check the superposition
+compose codes values 16 15 17 0 31 16 18 20 24
+compose halves values 0 0 0 0 0 1 0 0 0
+let trips = vector(9)
 let ic = 0
-while ic < 6
+while ic < 9
   let code = codes[ic]
   alter vc4 dc = floor(code/16)
   alter vc3 dc = floor(code/8) - 2*floor(code/16)
@@ -80,6 +81,15 @@ let kmsb_mv = 1e3*(trips[0] - trips[1])
 let range_lo_mv = 1e3*(trips[3] - trips[0])
 let range_hi_mv = 1e3*(trips[4] - trips[0])
 let half_mv = 1e3*(trips[5] - trips[0])
+* superposition (the model's trip table): code 15 differs from 16 in all five bits, 31 in bits 0..3
+let kb0 = trips[2] - trips[0]
+let kb1 = trips[6] - trips[0]
+let kb2 = trips[7] - trips[0]
+let kb3 = trips[8] - trips[0]
+let kb4 = trips[3] - trips[0]
+let pred15 = trips[0] + kb0 + kb1 + kb2 + kb3 + kb4
+let pred31 = trips[0] + kb0 + kb1 + kb2 + kb3
+let superpos_err_mv = 1e3*max(abs(pred15 - trips[1]), abs(pred31 - trips[4]))
 * the smaller side of the trim range (15 steps down, 15 up)
 let range_min_mv = -range_lo_mv
 if range_hi_mv < range_min_mv
@@ -134,6 +144,7 @@ print range_lo_mv
 print range_hi_mv
 print half_mv
 print range_min_mv
+print superpos_err_mv
 print tdec_ns
 print lead_ns
 print nrdy_err

@@ -1,4 +1,11 @@
-"""Post script of the power bench: the controller's current and the total."""
+"""Post script of the power bench: the controller's current from its routed netlist, and the total.
+
+The controller goes through the stock flow (flow/run.sh) into this run's folder; OpenSTA's report_power
+then reads the routed netlist with its parasitics from the router's extraction, the typical Liberty, a
+28 MHz clock and the activity that the bench's co-simulation dumped (ctrl.vcd, scope ctrl_vcd/dut).
+The VCD holds the RTL's nets: the routed nets that keep an RTL name take their activity from it, the
+cells that the flow adds (buffers, the clock tree, ties) have none and get OpenSTA's propagated estimate.
+"""
 import os
 import re
 import subprocess
@@ -10,6 +17,7 @@ from paced_ladder import runlog  # noqa: E402
 
 NUM = runlog.NUM
 VDD_LIB = 1.2    # the Liberty's supply
+FCLK = 28e6      # the bench clock of the power row
 
 
 def fail(msg):
@@ -27,15 +35,22 @@ def main():
     if not os.path.isfile(vcd) or os.path.getsize(vcd) == 0:
         fail("ctrl.vcd missing: the controller dumped no activity")
 
-    netlist = os.path.join(run_dir, "pl_ctrl_syn.v")
-    env = dict(os.environ, SYNTH_OUT=netlist, TMPDIR="/tmp")
-    r = subprocess.run(["yosys", "-q", "-l", os.path.join(run_dir, "synth.log"), "-c", "flow/synth.tcl"],
-                       cwd=ROOT, env=env, capture_output=True, text=True)
-    if r.returncode != 0 or not os.path.isfile(netlist):
-        fail(f"yosys failed: {r.stderr.strip()[-400:]}")
+    # the routed design: the whole flow bench, in a folder of this run
+    flow_dir = os.path.join(run_dir, "flow")
+    with open(os.path.join(run_dir, "flow_run.log"), "w") as fh:
+        r = subprocess.run(["bash", "flow/run.sh", flow_dir], cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT,
+                           env=dict(os.environ, TMPDIR="/tmp"))
+    if r.returncode != 0:
+        fail(f"flow/run.sh failed (see {os.path.join(run_dir, 'flow_run.log')})")
+    res = os.path.join(flow_dir, "results", "ihp-sg13g2", "pl_ctrl", "base")
+    netlist = os.path.join(res, "6_final.v")
+    spef = os.path.join(res, "6_final.spef")
+    for f in (netlist, spef):
+        if not os.path.isfile(f) or os.path.getsize(f) == 0:
+            fail(f"the flow left no {f}")
 
     lib = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
-    period_ns = 1e9 / 28e6    # the bench clock of the power row
+    period_ns = 1e9 / FCLK
     tcl = os.path.join(run_dir, "power.tcl")
     with open(tcl, "w") as fh:
         fh.write(f"""read_liberty {lib}
@@ -43,8 +58,11 @@ read_verilog {netlist}
 link_design pl_ctrl
 create_clock -name clk -period {period_ns:.4f} [get_ports clk]
 set_load 0.01 [all_outputs]
+read_spef {spef}
+report_parasitic_annotation
 read_vcd -scope ctrl_vcd/dut {vcd}
 report_activity_annotation
+report_activity_annotation -report_unannotated
 report_power -digits 4
 """)
     r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", tcl], cwd=run_dir, capture_output=True, text=True)
@@ -52,12 +70,15 @@ report_power -digits 4
         fh.write(r.stdout + r.stderr)
     m = re.search(r"^Total\s+\S+\s+\S+\s+\S+\s+" + NUM, r.stdout, flags=re.M)
     a = re.search(r"^vcd\s+(\d+)", r.stdout, flags=re.M)
-    if r.returncode != 0 or not m or not a or int(a.group(1)) == 0:
+    u = re.search(r"^unannotated\s+(\d+)", r.stdout, flags=re.M)
+    if r.returncode != 0 or not m or not a or not u or int(a.group(1)) == 0:
         fail("OpenSTA's report_power gave no total or no annotated activity (see power.rpt)")
     p_ctrl = float(m.group(1))
     i_ctrl_ua = p_ctrl / VDD_LIB * 1e6
+    annotated, unannotated = int(a.group(1)), int(u.group(1))
     print(f"i_ctrl_ua = {i_ctrl_ua:.3f}")
-    print(f"ctrl_annotated_pins = {int(a.group(1))}")
+    print(f"ctrl_annotated_pins = {annotated}")
+    print(f"ctrl_annotated_pct = {100.0 * annotated / (annotated + unannotated):.1f}")
     print(f"i_total_ua = {vals['i_analog_ua'] + i_ctrl_ua:.3f}")
     return 0
 

@@ -1,4 +1,12 @@
-// tb_pl_ctrl: the controller's self-checking bench
+// tb_pl_ctrl: the controller's self-checking bench, pl_ctrl against the real-number model pl_model
+//
+// Run with +par=tests/cases/model_ideal.par (ideal array, strings and comparator; the bench sets the
+// comparator's offset vt16 per case by assigning the model's variable after it has loaded). Every
+// code that drdy presents is checked against the reference SAR code of the model's held sample with
+// the model's trip point; the sequences below add their own checks. cmp and rdy pass from the model to
+// the controller through a small switch in the bench, which replaces them for one strobe (a late
+// answer, no answer) or injects a ready pulse in track (design review R7).
+// Prints "PASS N checks" or "FAIL n of N checks".
 
 `timescale 1ns / 1ps
 
@@ -6,15 +14,25 @@ module tb_pl_ctrl;
     localparam real TCLK = 1000.0 / 28.0;   // 28 MHz
     localparam real VREF = 1.0;
     localparam real LSB  = 2.0 * VREF / 1024.0;
+    localparam real KSTEP = 2.0e-3;         // the ideal parameters' trim step
 
-    logic clk = 0, rst_n = 0, cmp = 0, rdy = 0;
+    logic clk = 0, rst_n = 0;
+    logic cmp, rdy;              // as the controller sees them
+    logic cmp_m, rdy_m;          // the model's
+    logic ovr = 0, cmp_x = 0, rdy_x = 0;   // the bench's replacement
     logic smp, bst, cal, strobe, half, drdy, cal_done;
     logic [3:0] b;
     logic [8:0] sm, sl;
     logic [4:0] trim;
     logic [9:0] dout;
+    real vinp = 0.5, vinn = 0.5;
 
-    pl_ctrl dut (.*);
+    assign cmp = ovr ? cmp_x : cmp_m;
+    assign rdy = ovr ? rdy_x : rdy_m;
+
+    pl_ctrl  dut (.*);
+    pl_model core (.smp, .bst, .cal, .strobe, .b, .sm, .sl, .trim, .half, .cmp(cmp_m), .rdy(rdy_m),
+                   .vinp, .vinn);
 
     always #(TCLK / 2) clk = ~clk;
 
@@ -25,6 +43,13 @@ module tb_pl_ctrl;
             fails++;
             $display("FAIL %s (t = %0.1f ns)", what, $realtime);
         end
+    endtask
+
+    real vin = 0.0;      // differential input now
+    task automatic set_vin(input real v);
+        vin  = v;
+        vinp = 0.5 + v / 2.0;
+        vinn = 0.5 - v / 2.0;
     endtask
 
     // ---------------------------------------------------------------- the array, read back
@@ -43,45 +68,87 @@ module tb_pl_ctrl;
         return (b << 6) + sc;
     endfunction
 
-    // ---------------------------------------------------------------- the input and the comparator
-    real vin = 0.0;      // differential input now
-    real vs = 0.0;       // held at smp's falling edge
-    real vos = 0.0;      // comparator offset
-    real kstep = 2.0e-3; // trim step
-    real tdec = 2.0;     // decision time, ns
-    always @(negedge smp) vs = vin;
-
+    // the comparator's trip point now (the model's, at the controller's trim and half)
     function automatic real vtrip();
-        return vos + kstep * (real'(trim) - 16.0 - (half ? 0.5 : 0.0));
+        return core.vtrip_now();
     endfunction
 
-    // misbehaviour for one strobe: 0 none, 1 late, 2 never
+    // ---------------------------------------------------------------- reference SAR
+    // forced: bits that take the fallback 1 (no decision accepted)
+    function automatic int ref_code(input real v, input real trip, input int forced);
+        int code;
+        code = 0;
+        for (int k = 9; k >= 0; k--) begin
+            int trial;
+            trial = code | (1 << k);
+            if (forced[k]) code = trial;
+            else if (v - 2.0 * VREF * (trial - 512) / 1024.0 > trip) code = trial;
+        end
+        return code;
+    endfunction
+
+    // ---------------------------------------------------------------- misbehaving comparator (R7)
+    // bad_mode for one strobe: 0 none, 1 late (answers 2 ns after the strobe has fallen, with a 0 that
+    // must not be taken), 2 never
     int  bad_mode = 0;
-    int  bad_frame_bit = -1;    // the bit (9..0) whose strobe misbehaves, in the next frame only
+    int  bad_frame_bit = -1;    // the bit (9..0) whose strobe misbehaves
     int  fr_bit = 9;            // which bit's strobe this is, within a frame
     always @(posedge smp) fr_bit = 9;
 
-    always @(posedge strobe) begin : comparator
-        real diff;
-        int  this_bit;
+    always @(posedge strobe) begin : intercept
+        int this_bit;
         this_bit = fr_bit;
         if (!cal) fr_bit = fr_bit - 1;
-        diff = cal ? 0.0 : vs - 2.0 * VREF * (dac_code() - 512) / 1024.0;
         if (!cal && bad_mode != 0 && this_bit == bad_frame_bit) begin
+            ovr   = 1;
+            cmp_x = 1'b0;
+            rdy_x = 1'b0;
             if (bad_mode == 1) begin
-                // late: decides only after the strobe has fallen
                 #(TCLK / 2 + 2.0);
-                cmp = 1'b0;     // a 0 that must not be taken: the fallback is 1
-                #0.2 rdy = 1;
-                #1.0 rdy = 0;
+                cmp_x = 1'b0;
+                #0.2 rdy_x = 1;
+                #1.0 rdy_x = 0;
             end
-            // never: no rdy at all
-        end else begin
-            #(tdec) cmp = (diff > vtrip());
-            #0.2 rdy = 1;
-        end
+        end else
+            ovr = 0;
     end
-    always @(negedge strobe) #0.3 rdy = 0;
+
+    // ---------------------------------------------------------------- every code against the model
+    // at each sampling instant after calibration: the model's held sample, its trip point and the bits
+    // the bench forces to the fallback; at each drdy the oldest of these gives the expected code
+    real q_vs[$], q_trip[$];
+    int  q_forced[$];
+    int  all_fallback = 0;      // the model's tdec is past the strobe: every bit takes the fallback
+    int  last_code, last_exp, codes_checked = 0;
+    event code_ev;
+
+    always @(negedge smp) if (cal_done === 1'b1) begin
+        #0.01;  // after the model has taken the sample
+        q_vs.push_back(core.vs0);
+        q_trip.push_back(vtrip());
+        q_forced.push_back(all_fallback ? 10'h3ff : (bad_mode != 0) ? (1 << bad_frame_bit) : 0);
+    end
+
+    always @(negedge clk) if (cal_done === 1'b1 && drdy === 1'b1) begin
+        if (q_vs.size() == 0)
+            check(0, "drdy with no frame sampled after calibration");
+        else begin
+            real vs;
+            vs = q_vs.pop_front();
+            last_exp  = ref_code(vs, q_trip.pop_front(), q_forced.pop_front());
+            last_code = dout;
+            codes_checked++;
+            check(dout === 10'(last_exp), $sformatf("code %0d, expected %0d (model's held sample %0.6f V)",
+                                                     dout, last_exp, vs));
+        end
+        ->code_ev;
+    end
+
+    // wait for the next drdy and return dout
+    task automatic next_code(output int code);
+        @(code_ev);
+        code = last_code;
+    endtask
 
     // ---------------------------------------------------------------- invariants
     always @(sm or sl) begin
@@ -91,26 +158,15 @@ module tb_pl_ctrl;
     always @(posedge clk) if (smp) begin
         #1 check(dac_code() == 512, "sampling state (code 512) while smp is high");
     end
-
-    // ---------------------------------------------------------------- reference SAR
-    function automatic int ref_code(input real v, input real trip, input int forced_bit);
-        int code;
-        code = 0;
-        for (int k = 9; k >= 0; k--) begin
-            int trial;
-            trial = code | (1 << k);
-            if (k == forced_bit) code = trial;          // fallback 1
-            else if (v - 2.0 * VREF * (trial - 512) / 1024.0 > trip) code = trial;
-        end
-        return code;
-    endfunction
+    // cmp valid before rdy rises (the model's contract, which the SAR register relies on)
+    always @(posedge rdy_m) check(!$isunknown(cmp_m), "cmp known when rdy rises");
 
     // ---------------------------------------------------------------- sequences
-    int cycles;
     task automatic reset_and_calibrate(input real offset, output int ncyc);
-        vos = offset;
+        core.vt16 = offset;
         rst_n = 0;
         repeat (3) @(posedge clk);
+        q_vs.delete(); q_trip.delete(); q_forced.delete();
         #3 rst_n = 1;
         ncyc = 0;
         while (ncyc < 200) begin
@@ -126,27 +182,26 @@ module tb_pl_ctrl;
         end
     endtask
 
-    // wait for the next drdy and return dout
-    task automatic next_code(output int code);
-        do @(posedge clk); while (!drdy);   // drdy as it was before this edge: the code of c0
-        code = dout;
-    endtask
-
     initial begin : main
-        int ncyc, code, exp_code, t_final;
+        int ncyc, code, exp_code, cal_max;
         real resid;
         static real offsets[] = '{0.0, 1.0e-3, -1.0e-3, 5.0e-3, -5.0e-3,
                            2.0e-3 * (3 + 5.5 / 6.0), -2.0e-3 * (3 + 5.5 / 6.0),  // top sixth of a step
                            2.0e-3 * (7 + 0.95), -2.0e-3 * (6 + 0.95), 12.3e-3, -17.9e-3};
         static real inputs[] = '{-0.90, -0.54, -0.18, 0.18, 0.54, 0.90, 0.0, 0.001, -0.001, 0.9985, -0.9985};
+        integer seed;
+
+        #0.5;   // after the model has read its parameters
+        cal_max = 0;
 
         // R3 and cal_cycles: the search leaves the trip point within half a step
         foreach (offsets[i]) begin
             reset_and_calibrate(offsets[i], ncyc);
+            if (ncyc > cal_max) cal_max = ncyc;
             check(ncyc <= 96, $sformatf("calibration took %0d cycles (at most 96)", ncyc));
             resid = vtrip();
             check(half == 0, "half is off after calibration");
-            check(resid >= -kstep / 2 - 1e-12 && resid <= kstep / 2 + 1e-12,
+            check(resid >= -KSTEP / 2 - 1e-12 && resid <= KSTEP / 2 + 1e-12,
                   $sformatf("offset %0.3f mV trims to %0.3f mV (trim %0d), within half a step",
                             offsets[i] * 1e3, resid * 1e3, trim));
             $display("cal: offset %7.3f mV -> trim %2d, residual %6.3f mV, %0d cycles",
@@ -155,7 +210,7 @@ module tb_pl_ctrl;
 
         // R8: the first drdy after calibration carries frame 0's conversion
         reset_and_calibrate(3.3e-3, ncyc);
-        vin = inputs[0];                       // applied during frame 0's track
+        set_vin(inputs[0]);                    // applied during frame 0's track
         fork
             // drdy must stay low through frame 0
             repeat (13) begin
@@ -164,43 +219,43 @@ module tb_pl_ctrl;
             end
             begin
                 @(negedge smp);
-                #1 vin = inputs[1];
+                #1 set_vin(inputs[1]);
             end
         join
         next_code(code);
-        exp_code = ref_code(inputs[0], vtrip(), -1);
+        exp_code = ref_code(inputs[0], vtrip(), 0);
         check(code == exp_code, $sformatf("first code %0d, expected %0d (frame 0's input)", code, exp_code));
 
         // normal conversions: the input for frame n is applied before its track and held
         for (int i = 1; i < $size(inputs); i++) begin
             if (i + 1 < $size(inputs)) begin
                 @(negedge smp);
-                #1 vin = inputs[i + 1];
+                #1 set_vin(inputs[i + 1]);
             end
             next_code(code);
-            exp_code = ref_code(inputs[i], vtrip(), -1);
+            exp_code = ref_code(inputs[i], vtrip(), 0);
             check(code == exp_code, $sformatf("input %0.4f V: code %0d, expected %0d", inputs[i], code, exp_code));
         end
 
-        // R7: a late answer and a missing answer at bit 3, then at bit 0; a ready pulse during track
+        // R7: a late answer and a missing answer at bit 3, then at bit 0; the next code unaffected
         for (int mode = 1; mode <= 2; mode++) begin
             for (int j = 0; j < 2; j++) begin
                 int bitn;
                 bitn = (j == 0) ? 3 : 0;
                 // frame A: misbehaving strobe; frame B: clean
                 @(posedge smp);
-                vin = 0.1064;
+                set_vin(0.1064);
                 bad_mode = mode;
                 bad_frame_bit = bitn;
                 @(negedge smp);
-                #1 vin = -0.4321;
+                #1 set_vin(-0.4321);
                 next_code(code);     // frame A, presented at the start of the next frame
                 bad_mode = 0;
-                exp_code = ref_code(0.1064, vtrip(), bitn);
+                exp_code = ref_code(0.1064, vtrip(), 1 << bitn);
                 check(code == exp_code, $sformatf("%s answer at bit %0d: code %0d, expected fallback code %0d",
                       mode == 1 ? "late" : "missing", bitn, code, exp_code));
                 next_code(code);     // frame B
-                exp_code = ref_code(-0.4321, vtrip(), -1);
+                exp_code = ref_code(-0.4321, vtrip(), 0);
                 check(code == exp_code, $sformatf("code after a %s answer: %0d, expected %0d",
                       mode == 1 ? "late" : "missing", code, exp_code));
             end
@@ -208,23 +263,64 @@ module tb_pl_ctrl;
 
         // a ready pulse (with cmp low) in the middle of track must not move the word
         @(posedge smp);
-        vin = 0.3;
-        #(TCLK * 1.3) cmp = 0;
-        #0.2 rdy = 1;
+        set_vin(0.3);
+        #(TCLK * 1.3);
+        ovr = 1; cmp_x = 0; rdy_x = 0;
+        #0.2 rdy_x = 1;
         #2 check(dac_code() == 512, "rdy during track leaves the sampling state");
-        rdy = 0;
+        rdy_x = 0;
+        #0.1 ovr = 0;
         @(negedge smp);
-        #1 vin = 0.3;
+        #1 set_vin(0.3);
         next_code(code);     // the frame of the pulse
-        exp_code = ref_code(0.3, vtrip(), -1);
+        exp_code = ref_code(0.3, vtrip(), 0);
         check(code == exp_code, $sformatf("code after rdy in track: %0d, expected %0d", code, exp_code));
 
+        // the model's own slow comparator: a decision past the strobe's high phase (no rdy), and cmp
+        // set just before the strobe falls with rdy after it; every bit takes the fallback 1
+        for (int i = 0; i < 2; i++) begin
+            @(posedge smp);
+            set_vin(-0.25);
+            core.tdec = (i == 0) ? 20.0e-9 : 17.75e-9;
+            all_fallback = 1;
+            @(negedge smp);
+            #1 set_vin(0.61);
+            next_code(code);
+            check(code == 1023, $sformatf("tdec %0.2f ns past the strobe: code %0d, expected 1023",
+                                          core.tdec * 1e9, code));
+            core.tdec = 2.0e-9;
+            all_fallback = 0;
+            next_code(code);
+            exp_code = ref_code(0.61, vtrip(), 0);
+            check(code == exp_code, $sformatf("code after a slow comparator: %0d, expected %0d", code, exp_code));
+        end
+
+        // every code against the model: 48 inputs over the range and past it, and beside transitions,
+        // at a nonzero offset (fixed seed)
+        reset_and_calibrate(-7.7e-3, ncyc);
+        seed = 11;
+        for (int i = 0; i < 48; i++) begin
+            real v;
+            if (i % 3 == 2)   // a quarter of a step from a transition of the trimmed converter
+                v = vtrip() + LSB * ($dist_uniform(seed, -500, 500) + ((i % 2) ? 0.25 : -0.25));
+            else
+                v = 1.0e-6 * $dist_uniform(seed, -1020000, 1020000);
+            if (i > 0) begin
+                @(negedge smp);
+                #1;
+            end
+            set_vin(v);
+        end
+        repeat (2) next_code(code);
+
+        check(cal_max <= 96, "calibration within 96 cycles");
+        $display("codes checked against the model: %0d; longest calibration %0d cycles", codes_checked, cal_max);
         if (fails == 0) $display("PASS %0d checks", checks);
         else $fatal(1, "FAIL %0d of %0d checks", fails, checks);
         $finish;
     end
 
     initial begin
-        #2ms $fatal(1, "FAIL the bench did not finish");
+        #3ms $fatal(1, "FAIL the bench did not finish");
     end
 endmodule

@@ -99,3 +99,179 @@ def prime_near(x):
     while m > 1 and not isprime(m):
         m -= 1
     return m
+
+
+# ---------------------------------------------------------------------------------------------
+# Linearity over every code: transition levels from a ramp or a sine histogram, then DNL and INL.
+# Transition k (k = 1..1023) is the input at which the output first reaches code k; the arrays below
+# have 1024 entries indexed by k, entry 0 unused (NaN).
+
+
+def _check_codes(codes):
+    """The record's codes as an int array; a garbled record (empty, NaN, non-integer, out of
+    0..1023) raises ValueError."""
+    c = np.asarray(codes, dtype=float)
+    if c.ndim != 1 or c.size == 0:
+        raise ValueError("the record of codes is empty or not one-dimensional")
+    if not np.all(np.isfinite(c)):
+        raise ValueError("the record of codes holds NaN or infinity")
+    if np.any(c != np.round(c)) or c.min() < 0 or c.max() > NCODES - 1:
+        raise ValueError("codes must be whole numbers in 0..%d" % (NCODES - 1))
+    return c.astype(int)
+
+
+def _below_counts(c):
+    """C[k] = the number of samples with code < k, for k = 0..1023 (the cumulative histogram)."""
+    hist = np.bincount(c, minlength=NCODES)
+    return np.concatenate([[0], np.cumsum(hist)[:-1]])
+
+
+def transitions_ramp(vin, codes):
+    """Transition levels from a slow monotonic ramp (many samples a code), in the units of vin.
+
+    Definition: with the samples ordered along the ramp (rising input), C[k] counts the samples
+    whose code is below k, wherever they lie in the record. In a noiseless record these are the
+    first C[k] samples, so transition k lies between sample C[k] - 1 and sample C[k]; T[k] is the
+    ramp's input halfway between them (vin interpolated at index C[k] - 0.5). With noise the codes
+    flicker near a transition, but the count still gives one T per k (the level at which half
+    the flicker lies on each side). T[k] is NaN when no sample lies below k or none at or above k
+    (a transition the ramp never crossed). A falling ramp is reversed first.
+
+    vin: the ramp's inputs, monotonic; codes: the output codes, the same length.
+    Returns T, an array of 1024 with T[0] = NaN.
+    """
+    v = np.asarray(vin, dtype=float)
+    c = _check_codes(codes)
+    if v.ndim != 1 or v.shape != c.shape:
+        raise ValueError("vin and codes must be one-dimensional and of equal length")
+    if v.size < 2 or not np.all(np.isfinite(v)):
+        raise ValueError("the ramp needs at least two finite inputs")
+    if v[-1] < v[0]:
+        v, c = v[::-1], c[::-1]
+    if np.any(np.diff(v) < 0):
+        raise ValueError("the ramp is not monotonic")
+    n = v.size
+    below = _below_counts(c)
+    t = np.full(NCODES, np.nan)
+    k = np.arange(1, NCODES)
+    ok = (below[k] > 0) & (below[k] < n)
+    t[k[ok]] = np.interp(below[k[ok]] - 0.5, np.arange(n), v)
+    return t
+
+
+def transitions_sine(codes, amplitude=None, offset=None):
+    """Transition levels from the histogram of a coherently sampled sine (IEEE Std 1241 style).
+
+    Units: LSB of the input, with the ideal transition k at k - 512 (the 511/512 transition at zero
+    input). The sine is x(t) = offset - A cos(phi), phi uniform on 0..pi over a whole number of
+    cycles, so the fraction of samples below a level T is acos((offset - T) / A) / pi. With
+    C[k] = the number of samples with code < k and N the record's length:
+        T[k] = offset - A cos(pi C[k] / N).
+    Estimator of A and offset when not given: the sine overdrives both ends (some samples at code 0
+    and at 1023), and the two end transitions are taken at their ideal levels, T[1] = -511 and
+    T[1023] = +511; with c1 = cos(pi C[1] / N) and c2 = cos(pi C[1023] / N) that gives
+    A = 1022 / (c1 - c2) and offset = -511 + A c1. The result is thus end-point referenced: gain
+    and offset of the converter do not show in it, DNL and end-point INL do.
+    With amplitude given and offset not: offset = A (c1 + c2) / 2 when both ends are clipped (the
+    two end equations in the mean), else offset = mean(codes) - 511.5 (a sine that does not
+    overdrive; the mean code of an ideal converter is the input's mean + 511.5).
+    T[k] is NaN for a transition the sine never crossed (C[k] = 0 or N).
+    Returns T, an array of 1024 with T[0] = NaN.
+    """
+    c = _check_codes(codes)
+    n = c.size
+    below = _below_counts(c)
+    clipped = below[1] > 0 and below[NCODES - 1] < n
+    c1 = np.cos(np.pi * below[1] / n)
+    c2 = np.cos(np.pi * below[NCODES - 1] / n)
+    if amplitude is None:
+        if not clipped:
+            raise ValueError("amplitude not given and the sine does not overdrive both ends")
+        if c1 - c2 <= 0:
+            raise ValueError("the clipped ends give no amplitude")
+        amplitude = (NCODES - 2) / (c1 - c2)
+        if offset is None:
+            offset = -(NCODES / 2 - 1) + amplitude * c1
+    elif offset is None:
+        offset = amplitude * (c1 + c2) / 2 if clipped else float(np.mean(c)) - (NCODES / 2 - 0.5)
+    if not amplitude > 0:
+        raise ValueError("the amplitude must be positive")
+    t = np.full(NCODES, np.nan)
+    k = np.arange(1, NCODES)
+    ok = (below[k] > 0) & (below[k] < n)
+    t[k[ok]] = offset - amplitude * np.cos(np.pi * below[k[ok]] / n)
+    return t
+
+
+def linearity(t):
+    """DNL and end-point INL over every code from the transition levels T (1024 entries, T[0] unused).
+
+    W[k] = T[k + 1] - T[k] for codes k = 1..1022; W_avg = (T[1023] - T[1]) / 1022 (end points);
+    DNL[k] = W[k] / W_avg - 1. INL[k] = (T[k] - T[1]) / W_avg - (k - 1) for transitions k = 1..1023:
+    the distance of T[k] from the straight line through T[1] and T[1023], in LSB (0 at both ends).
+    A missing code is one with W <= 0 or W undefined (NaN, a transition not found).
+    Returns a dict: dnl and inl (arrays of 1024 indexed by code, NaN where undefined), lsb (W_avg),
+    dnl_min, dnl_min_code, dnl_max, dnl_max_code, inl_min, inl_min_code, inl_max, inl_max_code,
+    missing (list of codes). The first code wins where the worst value occurs more than once.
+    """
+    t = np.asarray(t, dtype=float)
+    if t.shape != (NCODES,):
+        raise ValueError("T must have %d entries (T[0] unused)" % NCODES)
+    if not (np.isfinite(t[1]) and np.isfinite(t[NCODES - 1])):
+        raise ValueError("the end transitions T[1] and T[1023] are needed")
+    lsb = (t[NCODES - 1] - t[1]) / (NCODES - 2)
+    if not lsb > 0:
+        raise ValueError("T[1023] is not above T[1]")
+    k = np.arange(1, NCODES - 1)
+    w = t[k + 1] - t[k]
+    dnl_arr = np.full(NCODES, np.nan)
+    dnl_arr[k] = w / lsb - 1.0
+    inl_arr = np.full(NCODES, np.nan)
+    kt = np.arange(1, NCODES)
+    inl_arr[kt] = (t[kt] - t[1]) / lsb - (kt - 1)
+    missing = [int(x) for x in k[~(w > 0)]]
+
+    def worst(a, pick):
+        if not np.any(np.isfinite(a)):
+            return float("nan"), -1
+        i = int(pick(np.where(np.isfinite(a), a, np.nan)))
+        return float(a[i]), i
+
+    out = {"dnl": dnl_arr, "inl": inl_arr, "lsb": float(lsb), "missing": missing}
+    out["dnl_min"], out["dnl_min_code"] = worst(dnl_arr, np.nanargmin)
+    out["dnl_max"], out["dnl_max_code"] = worst(dnl_arr, np.nanargmax)
+    out["inl_min"], out["inl_min_code"] = worst(inl_arr, np.nanargmin)
+    out["inl_max"], out["inl_max_code"] = worst(inl_arr, np.nanargmax)
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# The sampler's tracking error: the model's sampler equation fitted to sampled values.
+
+
+def fit_tracking(vd, dvdt, vs):
+    """Least-squares fit of the sampler equation vs = (1 + a1) vd - (tau0 + tau2 vd^2) dvd/dt + c.
+
+    vd: the input at the sampling instants (V); dvdt: its slope there (V/s); vs: the sampled values
+    (V). The four unknowns (1 + a1, tau0, tau2, c) enter linearly; the columns are scaled to unit
+    rms before the solve so that volts and volts a second do not spoil its conditioning.
+    Returns a dict: a1, tau0 (s), tau2 (s/V^2), c (V), rms (the rms residual, V).
+    """
+    x = np.asarray(vd, dtype=float)
+    d = np.asarray(dvdt, dtype=float)
+    y = np.asarray(vs, dtype=float)
+    if x.ndim != 1 or x.shape != d.shape or x.shape != y.shape:
+        raise ValueError("vd, dvdt and vs must be one-dimensional and of equal length")
+    if x.size < 8:
+        raise ValueError("need at least 8 samples for the four unknowns")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(d)) and np.all(np.isfinite(y))):
+        raise ValueError("NaN or infinity in the samples")
+    a = np.vstack([x, -d, -x * x * d, np.ones_like(x)]).T
+    scale = np.sqrt(np.mean(a * a, axis=0))
+    if np.any(scale == 0) or np.linalg.matrix_rank(a / scale) < 4:
+        raise ValueError("the samples do not determine the four unknowns (need a moving input)")
+    p, *_ = np.linalg.lstsq(a / scale, y, rcond=None)
+    p = p / scale
+    resid = y - a @ p
+    return {"a1": float(p[0] - 1.0), "tau0": float(p[1]), "tau2": float(p[2]), "c": float(p[3]),
+            "rms": float(np.sqrt(np.mean(resid * resid)))}

@@ -1,0 +1,109 @@
+model comp: the comparator's trip table from seven points, its decision time and integration time
+* Seven trip points by bisection: code 16, code 16 with each trim bit toggled (0, 17, 18, 20, 24), and
+* code 16 with half; the model builds every other code by superposition (benches/comp.sp checks that at
+* codes 15 and 31). Then a timing run at code 16 with the input 1 mV either side of its trip point.
+.options method=gear reltol=1e-4
+vdd vdd 0 {vdd}
+vss vss 0 0
+vclk clk 0 pulse(0 {vdd} 2n 0.1n 0.1n 17.757n 35.714n)
+vd vd 0 dc 0
+va va 0 dc 0 pulse(-1m 1m 28n 0.1n 0.1n 35.614n 71.428n)
+ven en 0 dc 0
+binp inp 0 v=0.5+0.5*(v(vd)+v(en)*v(va))
+binn inn 0 v=0.5-0.5*(v(vd)+v(en)*v(va))
+vc4 c4 0 dc 1
+vc3 c3 0 dc 0
+vc2 c2 0 dc 0
+vc1 c1 0 dc 0
+vc0 c0 0 dc 0
+vch ch 0 dc 0
+bt4 trim4 0 v=v(c4)*v(vdd)
+bt3 trim3 0 v=v(c3)*v(vdd)
+bt2 trim2 0 v=v(c2)*v(vdd)
+bt1 trim1 0 v=v(c1)*v(vdd)
+bt0 trim0 0 v=v(c0)*v(vdd)
+bth half 0 v=v(ch)*v(vdd)
+xdut inp inn clk trim4 trim3 trim2 trim1 trim0 half outp outn rdy vdd vss pl_comp
+* wire and controller-input load estimates, as in the comparator's bench
+cop outp 0 5f
+con outn 0 5f
+crd rdy 0 5f
+.ic v(xdut.q)=0 v(xdut.qb)={vdd}
+
+.control
+set noaskquit
+save v(outp)
+setplot const
+let nfail = 0
+compose codes values 16 0 17 18 20 24 16
+compose halves values 0 0 0 0 0 0 1
+let trips = vector(7)
+let ic = 0
+while ic < 7
+  let code = codes[ic]
+  alter vc4 dc = floor(code/16)
+  alter vc3 dc = floor(code/8) - 2*floor(code/16)
+  alter vc2 dc = floor(code/4) - 2*floor(code/8)
+  alter vc1 dc = floor(code/2) - 2*floor(code/4)
+  alter vc0 dc = code - 2*floor(code/2)
+  alter vch dc = halves[ic]
+  let lo = -0.08
+  let hi = 0.08
+  let it = 0
+  * 12 halvings of 160 mV: 39 uV, 0.02 LSB
+  while it < 12
+    let mid = (lo + hi)/2
+    alter vd dc = mid
+    tran 0.05n 19.5n
+    let vo = v(outp)[length(v(outp))-1]
+    if time[length(time)-1] < 19e-9
+      let nfail = nfail + 1
+    end
+    set vos = "$&vo"
+    set tp = $curplot
+    setplot const
+    destroy $tp
+    if $vos > 0.5
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let it = it + 1
+  end
+  let trips[ic] = (lo + hi)/2
+  let ic = ic + 1
+end
+let vt16 = trips[0]
+let kt4 = trips[1] - trips[0]
+let kt0 = trips[2] - trips[0]
+let kt1 = trips[3] - trips[0]
+let kt2 = trips[4] - trips[0]
+let kt3 = trips[5] - trips[0]
+let kh = trips[6] - trips[0]
+
+* timing: code 16, half 0, the input 1 mV either side of the trip point, alternating each strobe
+alter vc4 dc = 1
+alter vc3 dc = 0
+alter vc2 dc = 0
+alter vc1 dc = 0
+alter vc0 dc = 0
+alter vch dc = 0
+alter vd dc = trips[0]
+alter ven dc = 1
+save v(rdy) v(clk) v(xdut.fp) v(xdut.fn)
+tran 10p 144n
+* strobes 2 and 3 (the first starts from the initial latch state)
+meas tran tr2 when v(clk)=0.5 rise=2
+meas tran trdy2 when v(rdy)=0.5 rise=2
+meas tran tr3 when v(clk)=0.5 rise=3
+meas tran trdy3 when v(rdy)=0.5 rise=3
+let tdec = trdy2 - tr2
+if trdy3 - tr3 > tdec
+  let tdec = trdy3 - tr3
+end
+* integration time: strobe to the integrating node fp passing 0.3 V (the cross-coupled PMOS turn on)
+meas tran tfp2 when v(xdut.fp)=0.3 rise=2
+let tint = tfp2 - tr2
+print nfail vt16 kt0 kt1 kt2 kt3 kt4 kh tdec tint
+.endc
+.end

@@ -1,0 +1,294 @@
+// pl_model: real-number model of the analog core (sampler, array, strings, comparator)
+//
+// The core's logic ports as pl_ctrl drives them, and the differential input as two reals. It is a
+// model for Icarus (-g2012), not synthesisable. Parameters (SI units) come at time zero from the
+// text file named by +par=PATH, one entry a line: `key index value`, index 0 for scalars, '#' starts a
+// comment (a whole line, or after the value). Every key below is required; a missing file, an
+// unparsed line, an unknown key, an index out of range, a repeated entry or a missing entry is fatal.
+//   vref_a 0      reference at the array's pins under the string current (VREF'), V
+//   w k           weight of b[k] (bits 6..9), C_k / (C_side + Cp), k = 0..3; ideal 2^k / 16
+//   wx 0          weight of the extra unit; ideal 1/16
+//   cs_f 0        a side's sampling capacitance, F (kT/C)
+//   temp_k 0      temperature, K
+//   a1 0          sampler gain term (injection's odd part)
+//   tau0 0, tau2 0  tracking error -(tau0 + tau2 vd^2) dvd/dt, s and s/V^2
+//   droop 0       change of the held difference over 360 ns per volt held (signed: a leak toward
+//                 zero is negative), applied in proportion to the time since the sampling instant
+//   tap_p c, tap_n c  string outputs at code c = 0..63, V (P falls from VREFP, N rises from VREFN)
+//   tau_s 0       string settling time constant, s
+//   vt16 0        comparator trip point at trim 16, half 0, V (differential input where cmp flips)
+//   kt j          trip change when trim bit j of code 16 is toggled (j < 4 set, j = 4 cleared), V
+//   kh 0          trip change with half = 1, V
+//   sn 0          comparator input-referred noise, V rms
+//   tdec 0        strobe rise to cmp, s; rdy follows cmp by 0.2 ns, and only if the strobe is still
+//                 high (a later decision is none); rdy falls 0.1 ns after the strobe falls, so the
+//                 controller's vote register, clocked by the same falling clock edge, still sees it
+// kT/C is off with temp_k 0 (or negligible with cs_f 1 F); comparator noise is off with sn 0.
+// Gaussian draws: $dist_normal on the seed given by +seed=N (default 1), so a run is reproducible.
+//
+// The input: vd = vinp - vinn. The sampler takes the input as a straight line through its last two
+// updates when both lie within 1 ns before the sampling instant (a bench that moves the input updates
+// it every 0.1 ns or finer there, so the value is extrapolated to the instant and dvd/dt is the
+// secant); otherwise the input is taken as held (dvd/dt = 0), as for a DC input. Updates in one time
+// step count as one.
+
+`timescale 1ns / 1ps
+
+module pl_model (
+    input  logic       smp,       // sampler on (track); its fall is the sampling instant
+    input  logic       bst,       // boost: no effect in the model
+    input  logic       cal,       // top plates on vmid: topp - topn = 0
+    input  logic       strobe,    // the comparator's clock
+    input  logic [3:0] b,         // array bits 9..6
+    input  logic [8:0] sm,        // main-string switches
+    input  logic [8:0] sl,        // sub-string switches
+    input  logic [4:0] trim,      // comparator trim code
+    input  logic       half,      // calibration half step
+    output logic       cmp,       // decision: 1 when topp - topn is above the trip point
+    output logic       rdy,       // decision made; low while the comparator is reset
+    input  real        vinp,
+    input  real        vinn
+);
+    localparam real KB      = 1.380649e-23;  // Boltzmann constant, J/K
+    localparam real T_CONV  = 360.0;         // the droop's reference time, ns
+    localparam real T_LIN   = 1.0;           // input updates this recent (ns) define the slope
+    localparam real T_RDY   = 0.2;           // cmp to rdy, ns
+    localparam real T_RST   = 0.1;           // strobe fall to rdy fall (comparator reset), ns: after
+                                             // the falling clock edge that samples rdy for the votes
+    localparam logic [4:0] TRIM16 = 5'b10000;
+
+    // ---------------------------------------------------------------- parameters
+    real vref_a, wx, cs_f, temp_k, a1, tau0, tau2, droop, tau_s, vt16, kh, sn, tdec;
+    real w [0:3];
+    real kt [0:4];
+    real tap_p [0:63];
+    real tap_n [0:63];
+    bit  loaded = 0;
+    integer seed = 1;           // the Gaussian draws' seed (+seed=N)
+
+    // string state
+    int  str_code = 0;               // the code now selected
+    real xs_p, xs_n, t_str = 0.0;    // the outputs at the last change, and its time (ns)
+
+    // required entries: one bit each, set when read
+    bit [12:0] got_s;     // the 13 scalars in the order of scalar_key()
+    bit [3:0]  got_w;
+    bit [4:0]  got_kt;
+    bit [63:0] got_tp, got_tn;
+
+    function automatic int scalar_key(input string k);
+        string names [0:12];
+        names = '{"vref_a", "wx", "cs_f", "temp_k", "a1", "tau0", "tau2", "droop", "tau_s", "vt16",
+                  "kh", "sn", "tdec"};
+        for (int i = 0; i < 13; i++) if (k == names[i]) return i;
+        return -1;
+    endfunction
+
+    task automatic set_scalar(input int i, input real v);
+        case (i)
+            0: vref_a = v;  1: wx = v;     2: cs_f = v;   3: temp_k = v;
+            4: a1 = v;      5: tau0 = v;   6: tau2 = v;   7: droop = v;
+            8: tau_s = v;   9: vt16 = v;   10: kh = v;    11: sn = v;
+            12: tdec = v;
+        endcase
+    endtask
+
+    initial begin : load
+        string path, line, key, rest, what;
+        int fd, n, idx, lineno, si;
+        real val;
+        bit dup;
+        if (!$value$plusargs("par=%s", path)) $fatal(1, "pl_model: no parameter file (+par=PATH)");
+        if (!$value$plusargs("seed=%d", seed)) seed = 1;
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "pl_model: cannot read %s", path);
+        lineno = 0;
+        while (!$feof(fd)) begin
+            line = "";
+            if ($fgets(line, fd) == 0) break;
+            lineno++;
+            key = ""; rest = "";
+            n = $sscanf(line, "%s %d %f %s", key, idx, val, rest);
+            if (n <= 0 || key.len() == 0 || key.substr(0, 0) == "#") continue;   // blank or comment
+            if (!(n == 3 || (n == 4 && rest.substr(0, 0) == "#")))
+                $fatal(1, "pl_model: %s line %0d not `key index value`: %s", path, lineno, line);
+            dup = 0;
+            si = scalar_key(key);
+            what = $sformatf("%s %0d", key, idx);
+            if (si >= 0) begin
+                if (idx != 0) $fatal(1, "pl_model: %s line %0d: %s takes index 0", path, lineno, key);
+                dup = got_s[si]; got_s[si] = 1; set_scalar(si, val);
+            end else if (key == "w") begin
+                if (idx < 0 || idx > 3) $fatal(1, "pl_model: %s line %0d: w index 0..3", path, lineno);
+                dup = got_w[idx]; got_w[idx] = 1; w[idx] = val;
+            end else if (key == "kt") begin
+                if (idx < 0 || idx > 4) $fatal(1, "pl_model: %s line %0d: kt index 0..4", path, lineno);
+                dup = got_kt[idx]; got_kt[idx] = 1; kt[idx] = val;
+            end else if (key == "tap_p" || key == "tap_n") begin
+                if (idx < 0 || idx > 63) $fatal(1, "pl_model: %s line %0d: tap index 0..63", path, lineno);
+                if (key == "tap_p") begin dup = got_tp[idx]; got_tp[idx] = 1; tap_p[idx] = val; end
+                else                begin dup = got_tn[idx]; got_tn[idx] = 1; tap_n[idx] = val; end
+            end else
+                $fatal(1, "pl_model: %s line %0d: unknown key %s", path, lineno, key);
+            if (dup) $fatal(1, "pl_model: %s line %0d: %s given twice", path, lineno, what);
+        end
+        $fclose(fd);
+        if (!(&got_s && &got_w && &got_kt && &got_tp && &got_tn))
+            $fatal(1, "pl_model: %s lacks entries (scalars %b, w %b, kt %b, tap_p %h, tap_n %h)",
+                   path, got_s, got_w, got_kt, got_tp, got_tn);
+        if (cs_f <= 0.0 || temp_k < 0.0 || tau_s < 0.0 || tdec < 0.0 || sn < 0.0)
+            $fatal(1, "pl_model: %s: cs_f > 0, temp_k, tau_s, tdec, sn >= 0 needed", path);
+        // the strings start settled on the code the controller shows now
+        str_code = decode(sm, sl);
+        if (str_code < 0) str_code = 0;
+        xs_p = tap_p[str_code];
+        xs_n = tap_n[str_code];
+        t_str = $realtime;
+        loaded = 1;
+    end
+
+    // one Gaussian draw of unit sigma (resolution 1e-6 sigma)
+    function automatic real gauss();
+        return $dist_normal(seed, 0, 1000000) * 1.0e-6;
+    endfunction
+
+    // ---------------------------------------------------------------- the input
+    real vd_now, t1 = -1.0e9, v1 = 0.0, t0 = -1.0e9, v0 = 0.0;   // last two updates (ns, V)
+    always @(vinp or vinn) begin
+        vd_now = vinp - vinn;
+        if ($realtime == t1) v1 = vd_now;               // same time step: one update
+        else begin
+            t0 = t1; v0 = v1;
+            t1 = $realtime; v1 = vd_now;
+        end
+    end
+
+    // ---------------------------------------------------------------- sampler
+    real vs0 = 0.0;          // held differential sample
+    real t_smp = 0.0;        // the sampling instant, ns
+    real vd_smp = 0.0, dvdt_smp = 0.0;   // the input and its slope (V/s) at the instant
+    always @(negedge smp) if (loaded) begin
+        real now;
+        now = $realtime;
+        if (now - t1 <= T_LIN && t1 - t0 <= T_LIN && t1 > t0) begin
+            // the input as a straight line through its last two updates
+            dvdt_smp = (v1 - v0) / ((t1 - t0) * 1.0e-9);
+            vd_smp   = v1 + dvdt_smp * (now - t1) * 1.0e-9;
+        end else begin
+            dvdt_smp = 0.0;
+            vd_smp   = vinp - vinn;
+        end
+        // vs = (1 + a1) vd - (tau0 + tau2 vd^2) dvd/dt + n_s, n_s of variance 2 k T / C_s
+        vs0 = (1.0 + a1) * vd_smp - (tau0 + tau2 * vd_smp * vd_smp) * dvdt_smp;
+        if (temp_k > 0.0) vs0 += $sqrt(2.0 * KB * temp_k / cs_f) * gauss();
+        t_smp = now;
+    end
+
+    // the held difference: drifts by droop x vs0 over 360 ns; while tracking, the input itself
+    function automatic real held();
+        if (smp) return vinp - vinn;
+        return vs0 * (1.0 + droop * ($realtime - t_smp) / T_CONV);
+    endfunction
+
+    // ---------------------------------------------------------------- strings
+    // code 8m + j closes sm[m], sm[m+1] and sl[j] (m even) or sl[8-j] (m odd); -1 if no valid code
+    function automatic int decode(input logic [8:0] m, input logic [8:0] l);
+        int mi, li;
+        mi = -1; li = -1;
+        if ($countones(m) != 2 || $countones(l) != 1) return -1;
+        for (int i = 0; i < 8; i++) if (m[i] && m[i + 1]) mi = i;
+        for (int i = 0; i < 9; i++) if (l[i]) li = i;
+        if (mi < 0) return -1;
+        if (mi % 2 == 0) return (li <= 7) ? 8 * mi + li : -1;
+        return (li >= 1) ? 8 * mi + 8 - li : -1;
+    endfunction
+
+    // x(c) = tap(c) + (x_prev - tap(c)) exp(-t / tau_s), t from the last change of the code
+    function automatic real x_p();
+        return settle(tap_p[str_code], xs_p);
+    endfunction
+    function automatic real x_n();
+        return settle(tap_n[str_code], xs_n);
+    endfunction
+    function automatic real settle(input real tap, input real x0);
+        real t;
+        t = ($realtime - t_str) * 1.0e-9;
+        if (tau_s <= 0.0) return tap;
+        return tap + (x0 - tap) * $exp(-t / tau_s);
+    endfunction
+
+    // a new code: both strings start from where they are now; an invalid pattern (none is expected
+    // from the controller) leaves the code as it was
+    always @(sm or sl) if (loaded) begin
+        int c;
+        c = decode(sm, sl);
+        if (c >= 0 && c != str_code) begin
+            xs_p = x_p();
+            xs_n = x_n();
+            str_code = c;
+            t_str = $realtime;
+        end
+    end
+
+    // ---------------------------------------------------------------- array
+    // topp - topn = vs - 2 sum_k w_k (b_k - s_k) VREF' + wx [(x_P - tap_p(0)) - (x_N - tap_n(0))],
+    // s = 1000 the sampling state; 0 while cal holds both top plates on vmid
+    function automatic real vtop();
+        real dac;
+        logic [3:0] s;
+        if (cal) return 0.0;
+        s = 4'b1000;
+        dac = 0.0;
+        for (int k = 0; k < 4; k++) dac += 2.0 * w[k] * (real'(b[k]) - real'(s[k])) * vref_a;
+        return held() - dac + wx * ((x_p() - tap_p[0]) - (x_n() - tap_n[0]));
+    endfunction
+
+    // ---------------------------------------------------------------- comparator
+    // v_trip by superposition: vt16 + sum_j [trim_j differs from code 16's] kt_j + half kh
+    function automatic real v_trip(input logic [4:0] t, input logic h);
+        real v;
+        v = vt16;
+        for (int j = 0; j < 5; j++) if (t[j] != TRIM16[j]) v += kt[j];
+        if (h) v += kh;
+        return v;
+    endfunction
+
+    // the trip point at the controller's present trim and half
+    function automatic real vtrip_now();
+        return v_trip(trim, half);
+    endfunction
+
+    initial begin
+        cmp = 1'b0;
+        rdy = 1'b0;
+    end
+
+    // at strobe's rise: cmp = (topp - topn - v_trip + n_c > 0), set tdec later, rdy 0.2 ns after cmp;
+    // a strobe that falls first cancels both (no decision); its fall resets rdy
+    int gen = 0;     // counts strobe edges: a pending decision is void once it has moved
+    logic dec_val;
+    always @(posedge strobe) if (loaded) begin
+        real v;
+        gen++;
+        v = vtop() - v_trip(trim, half);
+        if (sn > 0.0) v += sn * gauss();
+        dec_val = (v > 0.0);
+        fork
+            decide(gen, dec_val, tdec * 1.0e9);
+        join_none
+    end
+    always @(negedge strobe) begin
+        gen++;
+        #(T_RST) if (!strobe) rdy = 1'b0;
+    end
+
+    task automatic decide(input int g, input logic val, input real delay_ns);
+        #(delay_ns);
+        if (gen != g || !strobe) return;
+        cmp = val;
+        #(T_RDY);
+        if (gen != g || !strobe) return;
+        rdy = 1'b1;
+    endtask
+
+endmodule

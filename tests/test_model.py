@@ -1,0 +1,164 @@
+"""The real-number model pl_model with pl_ctrl (benches/model/tb_conv.sv) against the ideal transfer.
+
+With the ideal parameters (tests/cases/model_ideal.par) every input v must give
+code = floor(v / LSB) + 512, clipped to 0..1023 (512 + v / LSB - 0.5 at the centre of a step).
+A parameter file with a halved bit weight or with the strings run backwards must fail that check.
+Icarus missing, a build that fails or a bench that exits non-zero fails the test.
+"""
+
+import math
+import os
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+IDEAL = os.path.join(ROOT, "tests", "cases", "model_ideal.par")
+SOURCES = ["rtl/pl_strdec.sv", "rtl/pl_ctrl.sv", "rtl/pl_model.sv", "benches/model/tb_conv.sv"]
+LSB = 2.0 / 1024.0
+
+
+def ideal_code(v):
+    return min(1023, max(0, math.floor(v / LSB) + 512))
+
+
+def dc_inputs():
+    """60 inputs spread over +-0.99 V, and 24 a tenth of a step either side of 12 transitions
+    (among them 511/512 at zero, 0/1, 1022/1023 and the string's wrap at 63/64, 447/448)."""
+    spread = [-0.99 + 1.98 * i / 59 for i in range(60)]
+    near = []
+    for k in (0, 1, -1, 64, -64, -65, 37, -200, 255, -511, 511, 300):
+        for d in (-0.1, 0.1):
+            near.append((k + d) * LSB)
+    return spread + near
+
+
+@pytest.fixture(scope="module")
+def conv(tmp_path_factory):
+    """tb_conv built into a temporary folder; returns a function that runs it."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH: the model test cannot run")
+    build = tmp_path_factory.mktemp("tb_conv")
+    vvp_file = build / "tb_conv.vvp"
+    res = subprocess.run(["iverilog", "-g2012", "-s", "tb_conv", "-o", str(vvp_file)] + SOURCES,
+                         cwd=ROOT, capture_output=True, text=True)
+    assert res.returncode == 0, f"iverilog failed:\n{res.stderr}"
+
+    def run(par, args, out):
+        res = subprocess.run(["vvp", "-n", str(vvp_file), f"+par={par}", f"+out={out}"] + args,
+                             cwd=ROOT, capture_output=True, text=True)
+        return res
+
+    return run
+
+
+def read_codes(path):
+    header, rows = {}, []
+    with open(path) as f:
+        for line in f:
+            if line.startswith("#"):
+                parts = line[1:].split()
+                if len(parts) == 2 and parts[0] in ("cal_cycles", "trim"):
+                    header[parts[0]] = int(parts[1])
+                continue
+            code, vd, dv = line.split()
+            rows.append((int(code), float(vd), float(dv)))
+    return header, rows
+
+
+def convert_dc(conv, tmp_path, par, inputs):
+    dc = tmp_path / "dc.txt"
+    dc.write_text("".join(f"{v!r}\n" for v in inputs))
+    out = tmp_path / "codes.txt"
+    res = conv(par, [f"+dc={dc}"], out)
+    assert res.returncode == 0, f"tb_conv failed:\n{res.stdout}\n{res.stderr}"
+    header, rows = read_codes(out)
+    assert len(rows) == len(inputs), "one code an input"
+    for (code, vd, dv), v in zip(rows, inputs):
+        assert vd == pytest.approx(v, abs=1e-12) and dv == 0.0
+    return header, [r[0] for r in rows]
+
+
+def mismatches(inputs, codes):
+    return [(v, c, ideal_code(v)) for v, c in zip(inputs, codes) if c != ideal_code(v)]
+
+
+def test_ideal_dc_codes(conv, tmp_path):
+    inputs = dc_inputs()
+    header, codes = convert_dc(conv, tmp_path, IDEAL, inputs)
+    assert header.get("cal_cycles") is not None and header["cal_cycles"] <= 96
+    assert header.get("trim") == 16, "no offset: calibration keeps the mid trim code"
+    bad = mismatches(inputs, codes)
+    assert not bad, f"{len(bad)} codes off the ideal transfer (v, code, ideal): {bad[:8]}"
+
+
+def test_ideal_tone_codes(conv, tmp_path):
+    """A short coherent tone: every code is the ideal code of the written sampled input."""
+    out = tmp_path / "tone.txt"
+    res = conv(IDEAL, ["+tone_amp=0.891", "+tone_cycles=29", "+n=64", "+tone_phase=0.3"], out)
+    assert res.returncode == 0, f"tb_conv failed:\n{res.stdout}\n{res.stderr}"
+    _, rows = read_codes(out)
+    assert len(rows) == 64
+    fin = 28e6 / 14 * 29 / 64
+    assert max(abs(r[2]) for r in rows) == pytest.approx(0.891 * 2 * math.pi * fin, rel=1e-2)
+    bad = [(vd, c) for c, vd, _ in rows if c != ideal_code(vd)]
+    assert not bad, f"{len(bad)} tone codes off the ideal transfer: {bad[:8]}"
+
+
+def edited_par(tmp_path, name, edit):
+    lines = open(IDEAL).read().splitlines()
+    path = tmp_path / name
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+def test_wrong_parameters_fail(conv, tmp_path):
+    """The ideal check catches a halved MSB weight and strings that run backwards (signs swapped).
+    The sampling state has bit 9 set, so the MSB's plates move only for codes below 512: w3 shows at
+    negative inputs (-0.5 V loses half of its 256 LSB), not at +0.5 V."""
+    inputs = [v + 0.5 * LSB for v in (0.5, -0.5, 0.25, 0.75, -0.8, 0.1, -0.05, 0.02)]   # step centres
+    _, codes = convert_dc(conv, tmp_path, IDEAL, inputs)
+    assert not mismatches(inputs, codes), "the ideal parameters must pass on these inputs"
+
+    def halve_w3(lines):
+        return ["w 3 0.25" if ln.split()[:2] == ["w", "3"] else ln for ln in lines]
+
+    def swap_strings(lines):
+        out = []
+        for ln in lines:
+            f = ln.split()
+            if f and f[0] == "tap_p":
+                f[0] = "tap_n"
+            elif f and f[0] == "tap_n":
+                f[0] = "tap_p"
+            out.append(" ".join(f))
+        return out
+
+    _, codes = convert_dc(conv, tmp_path, edited_par(tmp_path, "w3_half.par", halve_w3), inputs)
+    bad = mismatches(inputs, codes)
+    assert bad, "a halved MSB weight passed the ideal check"
+    assert abs(codes[1] - ideal_code(-0.5)) >= 32, f"-0.5 V gave {codes[1]} with w3 halved"
+
+    _, codes = convert_dc(conv, tmp_path, edited_par(tmp_path, "swapped.par", swap_strings), inputs)
+    bad = mismatches(inputs, codes)
+    assert len(bad) >= len(inputs) // 2, f"strings run backwards passed the ideal check: {codes}"
+    assert max(abs(c - i) for _, c, i in bad) >= 32
+
+
+@pytest.mark.parametrize("case", ["missing key", "unparsed line", "unknown key", "no file"])
+def test_bad_parameter_file_is_fatal(conv, tmp_path, case):
+    if case == "missing key":
+        par = edited_par(tmp_path, "p.par", lambda ls: [ln for ln in ls if not ln.startswith("kh ")])
+    elif case == "unparsed line":
+        par = edited_par(tmp_path, "p.par", lambda ls: ls + ["tdec 0 2ns"])
+    elif case == "unknown key":
+        par = edited_par(tmp_path, "p.par", lambda ls: ls + ["vref_b 0 1.0"])
+    else:
+        par = tmp_path / "absent.par"
+    dc = tmp_path / "dc.txt"
+    dc.write_text("0.1\n")
+    res = conv(par, [f"+dc={dc}"], tmp_path / "codes.txt")
+    assert res.returncode != 0, f"{case}: the model ran on a bad parameter file"
+    assert "pl_model" in res.stdout + res.stderr
