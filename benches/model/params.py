@@ -120,7 +120,12 @@ def block_params(run_dir):
     sm = run_deck("sampler", deck("sampler"), run_dir, header, netlist,
                   subst={r"^\.param cs = .*$": f".param cs = {cs_f:.6e}"})
     ks = range(1, 21)
-    ts = np.array(need(sm, [f"ts_{k}" for k in ks], "sampler"))
+    # the sampling instants as the deck's sources place them (its printed ts has five digits, 10 to
+    # 100 ps, which at the tone's slope would be tens of uV of error); the printed ones must agree
+    ts = 10e-9 + 4 / 28e6 + np.arange(1, 21) * 500e-9 + 3 / 28e6 + 0.05e-9
+    ts_read = np.array(need(sm, [f"ts_{k}" for k in ks], "sampler"))    # where the deck measured vdsrc
+    if np.max(np.abs(ts_read - ts)) > 0.1e-9:
+        raise BenchError("sampler: the deck's sampling instants are not the planned ones")
     v5 = np.array(need(sm, [f"vs5_{k}" for k in ks], "sampler"))
     v360 = np.array(need(sm, [f"vs360_{k}" for k in ks], "sampler"))
     vsrc = np.array(need(sm, [f"vdsrc_{k}" for k in ks], "sampler"))
@@ -136,12 +141,18 @@ def block_params(run_dir):
     t = ts[4:]
     vd = amp * np.sin(2 * np.pi * fin * t)
     dvdt = amp * 2 * np.pi * fin * np.cos(2 * np.pi * fin * t)
-    if np.max(np.abs(vsrc[4:] - vd)) > 1e-5:
+    if np.max(np.abs(vsrc[4:] - amp * np.sin(2 * np.pi * fin * ts_read[4:]))) > 1e-5:
         raise BenchError("sampler: the tone at the sampling instants is not the planned sine")
     fit = measure.fit_tracking(vd, dvdt, v5[4:])
     p.update(a1=[a1], tau0=[fit["tau0"]], tau2=[fit["tau2"]], droop=[droop])
+    # finding L5: the model's sampler (a1 from DC, tau0 and tau2 from the tone) against the sampled
+    # tone itself, SNDR of the 16 samples (DC and the signal bin excluded)
+    vm = (1 + a1) * vd - (fit["tau0"] + fit["tau2"] * vd ** 2) * dvdt
+    s_tr, _ = measure.sndr_db(v5[4:], signal_bin=7)
+    s_md, _ = measure.sndr_db(vm, signal_bin=7)
     rep.update(a1=a1, a1_tone=fit["a1"], tau0_ns=fit["tau0"] * 1e9, tau2_ns=fit["tau2"] * 1e9,
-               fit_rms_uv=fit["rms"] * 1e6, droop=droop)
+               fit_rms_uv=fit["rms"] * 1e6, droop=droop, sampler_sndr_tr_db=s_tr,
+               sampler_sndr_model_db=s_md, sampler_gap_db=abs(s_tr - s_md))
     rep["g_model"] = (w0 + w1 + w2 + w3 + wx)    # 16 Cu / (16 Cu + Cp): the DAC's scale
     return p, rep
 

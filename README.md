@@ -40,11 +40,14 @@ the run named under Results.
 | `design/pl_core.spice` | the analog core that wires the four leaves (benches include it) |
 | `layout/pl_cdac.py` | the drawn capacitor array (KLayout script on the kit's PCells), written to `build/layout/pl_cdac.gds` |
 | `rtl/pl_ctrl.sv`, `rtl/pl_strdec.sv` | the controller: frame, start-up calibration, SAR register moved by the comparator's ready, string decoder, output register |
-| `benches/` | ngspice decks and post scripts, the controller's RTL bench (`benches/logic/`), the bench wrappers that d_cosim loads (`benches/cosim/`) |
-| `python/paced_ladder/` | numpy measurements: transition steps and DNL, best-fit line with gain and offset error, coherent-FFT SNDR |
+| `rtl/pl_model.sv` | the real-number model of the analog core (sampler, array, strings, comparator), with the core's logic ports, for Icarus |
+| `flow/` | the controller's OpenROAD flow: `run.sh` (the kit's stock ORFS flow on ihp-sg13g2, then timing at the slow and fast Liberty corners), `config.mk`, `pl_ctrl.sdc` and the flow's hooks |
+| `benches/` | ngspice decks and post scripts, the controller's RTL bench and reset test (`benches/logic/`), the bench wrappers that d_cosim loads (`benches/cosim/`), the model's block decks, its converter top and the command benches dc, sndr and linearity (`benches/model/`) |
+| `python/paced_ladder/` | numpy measurements: DNL at forced transitions, transition levels from a ramp or a sine histogram, DNL and INL over every code, best-fit line with gain and offset error, coherent-FFT SNDR, the sampler's tracking fit |
+| `scripts/` | the results tables of the README and the review (`results_table.py`, `cpu_minutes.py`) and the datasheet's plots (`datasheet_plots.py`) |
 | `signoff/` | the sign-off configurations (`paced_ladder.toml`: every locked row; `pl_cdac.toml`: the drawn array), the locked limits, and `pending` (every open item) |
-| `sweeps/` | configurations run once outside CI by make targets (corner crossings, solver reference) |
-| `doc/` | design-review table with the CPU-minutes of each bench, crossing table, notes, failure notes (`doc/failures/`), layout picture |
+| `sweeps/` | configurations run once outside CI by make targets (corner crossings, solver reference, linearity on the model) |
+| `doc/` | the datasheet (`datasheet.md`) and its plots, design-review table with the CPU-minutes of each bench, crossing, mismatch, linearity and solver notes, failure notes (`doc/failures/`), layout picture |
 
 ## Ports
 
@@ -106,17 +109,19 @@ Decks are plain ngspice; signoff supplies the models, corner, seed and cells (`s
 |---|---|---|
 | `dnl` | the whole core with the sequencer `benches/cosim/dnl_seq.sv`: for each pair (0, 1023), (63, 64), (255, 256), (511, 512), 3 cycles of track at a zero input, 1 of hold at code 512, 3 at each code; the top plates read 1 ns before each window ends | dnl63_lsb, dnl255_lsb, dnl511_lsb (specification, section 3, DNL) |
 | `settle` | the whole core, a zero input sampled, both strings stepped from code 0 to 32 into their Cx | err30_mv, the worse string 30 ns after the select edge against its value 300 ns after |
-| `dc` | the whole converter with the controller in Icarus (d_cosim): calibration, then the six inputs, each held through its frame's track and changed two cycles after its sampling instant; codes read by the stated latency, drdy checked; fclk is a parameter (42 MHz for the stretch row); `dc_post.py` fits the line | cycles, the six codes, inl_lsb, gain_error_pct, offset_error_lsb |
+| `dc` | command bench `benches/model/dc.py`: the whole-converter deck `benches/dc.sp` (the controller in Icarus through d_cosim): calibration, then the six inputs, each held through its frame's track and changed two cycles after its sampling instant; codes read by the stated latency, drdy checked; the line through the six points. At 28 MHz it then runs the block decks of its corner and the real-number model on the same six inputs; at 42 MHz (stretch row) the transistor deck alone | cycles, the six codes, inl_lsb, gain_error_pct, offset_error_lsb; the model's codes, its gain and offset error, gap_lsb (row model_agrees) and the block parameters |
+| `sndr` | command bench `benches/model/sndr.py`: the block decks of its corner (below), then pl_ctrl with pl_model in Icarus (`benches/model/tb_conv.sv`): calibration, 4096 samples of a coherent tone of 0.891 V differential peak, 2039 cycles (995.6 kHz at 2 MS/s); Gaussian draws of kT/C and comparator noise with seed 1 | sndr_db over the whole band, DC and the signal bin excluded; the block parameters |
 | `cal` | comparator, sampler, array and the P string with the controller inside `benches/cosim/cal_wrap.sv`: (1) RST_N low, the wrapper holds the sampler in track and the array at code 512, trim 10000, half off, and strobes the comparator at 50 MHz through a +-12 mV ramp (2 mV a strobe); (2) calibration as in the converter; (3) a +-2.4 mV ramp (0.4 mV a strobe) with the trim that calibration left. A trip point is the input midway between the last strobe low and the first high. Run for 30 fixed mismatch seeds at tt | cycles, trim_code, untrimmed_mv, offset_mv, offset_lsb, done_before_ramp |
-| `power` | the whole converter: calibration, then a coherent -1 dBFS tone at 2039/4096 of the sample rate; currents into VDD and VREFP over frames 1 to 8; `power_post.py` synthesises the controller (`flow/synth.tcl`) and runs OpenSTA's report_power on the activity that `benches/cosim/ctrl_vcd.sv` dumps over the same frames | i_analog_ua, i_ctrl_ua, i_total_ua |
+| `power` | the whole converter: calibration, then a coherent -1 dBFS tone at 2039/4096 of the sample rate; currents into VDD and VREFP over frames 1 to 8; `power_post.py` runs the controller's flow (`flow/run.sh`, its own copy in the run folder) and OpenSTA's report_power on the routed netlist with its parasitics and the activity that `benches/cosim/ctrl_vcd.sv` dumps over the same frames (typical Liberty, 28 MHz) | i_analog_ua, i_ctrl_ua, i_total_ua, ctrl_annotated_pins, ctrl_annotated_pct |
 | `cp` | the whole core in hold (comparator in reset, string at code 0) and beside it pl_cdac alone, each top plate held at 0.5 V by an ideal switch: bits 2 and 1 switch with the plates held (the charge is 6 Cu VREF a side, Cu as drawn), back, the switches open, and the bits switch again with the plates floating (each moves by 6 Cu VREF / (16 Cu + Cp)) | cu_core_ff, Cp of the core and of the array alone a side, g_core = 16 Cu / (16 Cu + Cp), gain_err_cp_pct, fullscale_v = g VREF |
-| `logic` | the controller's RTL bench `benches/logic/tb_pl_ctrl.sv` in Icarus, with a behavioural array and comparator and a reference SAR: offsets in the top sixth of a trim step (R3); the first drdy (R8); conversions over the range; answers late, missing or during track (R7); at most three string switches; calibration within 96 cycles; bst in the cal switch's pre-charge | rtl_checks, rtl_fails |
+| `logic` | the controller's RTL bench `benches/logic/tb_pl_ctrl.sv` in Icarus, pl_ctrl against pl_model with ideal parameters (`tests/cases/model_ideal.par`, the comparator offset set by the bench per case), every code checked against the reference SAR code of the model's held input: offsets in the top sixth of a trim step (R3); the first drdy (R8); conversions over the range and a quarter step either side of transitions; answers late, missing or during track, and a comparator too slow for every bit (R7); at most three string switches; calibration within 96 cycles; bst in the cal switch's pre-charge. Then the reset test `benches/logic/tb_reset.sv`: every output bit checked for x or z at each clock edge from the assertion of reset through calibration and frames, and through a second reset in mid-conversion | rtl_checks, rtl_fails, reset_unknown (output bits ever unknown), reset_edges |
 | `cdac` | pl_cdac alone, top plates held at 0.5 V, bits switched from 1000 to 0111, back, to 1111 and 0111; every plate read 25 ns after each edge against its reference (R1) | cdac_err_lsb |
 | `cdac_weights` | pl_cdac alone, top plates held at 0.5 V by ideal sources, ideal references: from the sampling state each bit switches alone and back, then Cx is driven across the string's span; each top-plate source's current is integrated in the simulation (a CCCS into 1 pF), and a weight is the differential charge dQ(topp) - dQ(topn) of its 0 -> 1 move | the weights in units, the array-alone DNL of the 511/512, 255/256 and 63/64 transitions |
 | `sampler`, `sampler_dc` | pl_sampler alone into the array's load: the sampled near-Nyquist tone (SNDR, gate-oxide voltages); DC injection, hold droop, track tau against level, Ron variation, the cal switch's tau | see the rows |
-| `rstring` | both strings, all 64 codes of the P string (a DC sweep of the code, selects decoded by behavioural sources) | span_err_lsb (R4), step and boundary errors, vmid |
-| `comp` | pl_comp alone at 28 MHz, trip points by bisection (13 halvings of +-80 mV, one strobe a trial): untrimmed trip point, trim steps, range, half step, decision time for 1 mV, cmp lead over rdy, rdy edges | vos_mv, k_mv, kmsb_mv, range_min_mv, half_mv, tdec_ns, lead_ns, nrdy_err, i_avg_ua, nfail |
+| `rstring` | both strings, all 64 codes of the P string (a DC sweep of the code, selects decoded by behavioural sources) | span_err_lsb (R4), step_err_max_lsb (row string_steps, the taps that the model takes), boundary errors, vmid |
+| `comp` | pl_comp alone at 28 MHz, trip points by bisection (13 halvings of +-80 mV, one strobe a trial): untrimmed trip point, trim steps, range, half step, the three trim codes that complete the model's seven points (18, 20, 24) and the superposition check at codes 15 and 31, decision time for 1 mV, cmp lead over rdy, rdy edges | vos_mv, k_mv, kmsb_mv, range_min_mv, half_mv, superpos_err_mv, tdec_ns, lead_ns, nrdy_err, i_avg_ua, nfail |
 | `comp_vos` | the same fixture, the untrimmed trip point alone (30 seeds at ss_cold) | vos_mv, nfail |
+| `flow` | `flow/run.sh`: the kit's stock ORFS flow on ihp-sg13g2 (sg13g2_stdcell, `flow/config.mk`, constraints `flow/pl_ctrl.sdc` at 42 MHz, which covers 28 MHz) from Yosys to the routed design, then the routed design timed at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty corner, each in a session of its own, with the flow's parasitics and 5 % derates | violations (detailed-route DRC, antenna, max slew, capacitance and fanout), setup and hold slack at each corner, cells, area |
 
 ## Layout of pl_cdac
 
@@ -157,8 +162,49 @@ bp3, bp2, bp1, bp0, xp) the same, so in proportion to the bits' weights (8 : 4 :
 scale the array's gain and leave the steps alone. Beside them C(topp, topn) = 3.85 fF, and the top
 plates' wiring to vss 41.8 fF (topp) and 26.2 fF (topn).
 
-`flow/synth.tcl` synthesises the controller on sg13g2_stdcell with the typical Liberty (1.2 V, 25 C):
-`SYNTH_OUT=path/pl_ctrl.v yosys -c flow/synth.tcl` from the project's root.
+## The real-number model
+
+`rtl/pl_model.sv` has the analog core's logic ports (smp, bst, cal, strobe, b, sm, sl, trim, half in;
+cmp, rdy out) and real inputs for VINP and VINN, so pl_ctrl runs against it unchanged. It follows the
+paced-ladder architecture, section Real-number model (with the array's equation as corrected by
+design-review finding L1):
+
+- sampler, at smp's fall: vs = (1 + a1) vd - (tau0 + tau2 vd^2) dvd/dt + n_s, n_s Gaussian with
+  sigma^2 = 2 kT / C_s; the held value drifts by droop x vs over a conversion;
+- array and strings: topp - topn = vs - 2 sum_k w_k (b_k - s_k) VREF' + w_x [(x_P - x_P(0)) -
+  (x_N - x_N(0))], zero while cal is high; each string output settles to its tap as
+  x(c) = tap(c) + (x_prev - tap(c)) exp(-t / tau_s);
+- comparator, at strobe's rise: cmp = (topp - topn - v_trip(trim, half) + n_c > 0), v_trip from
+  seven trip points by superposition, n_c Gaussian; cmp after tdec, rdy 0.2 ns later, no decision
+  if the strobe falls first.
+
+It reads its parameters at time zero from a text file (`+par=`, one `key index value` a line, SI
+units) and draws its noise from a fixed seed (`+seed=`). `benches/model/params.py` makes that file
+at the bench's corner from block runs with the corner's models and the drawn array's extraction
+(the decks in `benches/model/`):
+
+| Deck | What it runs | Parameters |
+|---|---|---|
+| `array.sp` | pl_core, the sampler in hold and the comparator in reset (finding L2): the top plates held at 0.5 V while the MSB moves (its charge gives Cu), then floating while each bit moves alone and back, and the strings step from code 0 to 32 | VREF' at the array's pins, w0..w3, w_x, C_s a side, tau_s (the string output's error at 10 and 25 ns, the slower side) |
+| `string.sp` | both strings, a DC sweep of all 64 codes | the 64 taps of each string |
+| `comp.sp` | pl_comp alone: seven trip points by bisection (code 16, the five trim bits toggled, the half step; 12 halvings of +-80 mV), then a timing run at code 16, the input 1 mV either side of the trip point | vt16, kt0..kt4, kh, tdec, and tint (the strobe to fp at 0.3 V) |
+| `noise.sp` | .noise on a copy of pl_comp's input stage (bias, tail source, strobe switch, the six fingers a side) with fp and fn held at 0.15 V; a StrongARM has no steady operating point in evaluation, so .noise cannot run on pl_comp itself | the white input-referred density; sigma = density x sqrt(1 / (2 tint)), an estimate |
+| `sampler.sp` | pl_sampler into C_s: four DC frames (+-0.90, +-0.45 V), then 16 samples of a coherent 875 kHz tone at 0.891 V peak; held values 5 ns and 360 ns after each sampling instant | a1 (the DC frames' slope), droop, tau0 and tau2 fitted to the tone (finding L5, `measure.fit_tracking`) |
+
+The converter as a model is `benches/model/tb_conv.sv` (pl_ctrl with pl_model; a list of DC inputs
+or a coherent tone; one code a line out). With ideal parameters it gives the ideal code at every
+input (`tests/test_model.py`).
+
+## The controller's flow
+
+`flow/run.sh [folder]` runs the kit's stock OpenROAD flow scripts (ORFS, `$FLOW_HOME`) for the
+ihp-sg13g2 platform on sg13g2_stdcell with `flow/config.mk`, from Yosys (read_slang) to the routed
+design, in a build folder (never the source tree), then times the routed design with its parasitics
+at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty corner, each in its own OpenROAD
+session, with 5 % early and late derates, and prints the flow bench's figures. The constraints
+(`flow/pl_ctrl.sdc`) time clk at 42 MHz, which covers 28 MHz; rdy is a clock of its own on its
+port (the SAR register's), strobe is clk gated (held between 0.3 and 1.5 ns after clk), and the
+array's select outputs must settle 9 ns before the next strobe.
 
 ## Results
 
@@ -258,10 +304,13 @@ calibration cycles and the line's figures. `.ci/run` installs the Python package
 (`requirements.txt`) and calls `make test`. Other targets, run outside CI: `make layout` (the array's
 GDS), `make layout-png` (its picture), `make crossings` (the block benches at the corner crossings,
 doc/crossings.md), `make mismatch` (the array's weights over 300 seeds, doc/mismatch.md), `make
-solver` (the dc and power decks against a reltol 1e-4 reference, doc/solver-tolerance.md).
+solver` (the dc and power decks against a reltol 1e-4 reference, doc/solver-tolerance.md), `make
+linearity` (DNL and INL over every code on the model at each corner, doc/linearity.md) and `make
+plots` (the datasheet's plots from the linearity runs).
 
 Tools the project needs (not part of it): ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus
-Verilog, Yosys with read_slang, OpenSTA (`sta`), KLayout's Python module (`$PYTHON_EXE`), Magic and
-Netgen (through signoff), Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
+Verilog, Yosys with read_slang, OpenROAD and the OpenROAD flow scripts (`$FLOW_HOME`, default
+/opt/orfs/flow), OpenSTA (`sta`), KLayout's Python module (`$PYTHON_EXE`), Magic and
+Netgen (through signoff), Python 3 with numpy, pytest and matplotlib (`requirements.txt`), the IHP SG13G2 kit under `$PDK_ROOT`, and
 **signoff**, the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS`
 is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
