@@ -5,7 +5,7 @@ Each finding of the reviews: the failing case, its severity, the fix or the reas
 bench, row or test that covers it with its result. R1 to R10 are the design review of the
 architecture's first version; C1 and C2 the two cases of the second review; L1 to L5 the layout and
 model review (the paced-ladder design-review record). Rows are those of ``signoff/paced_ladder.toml``
-and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results: the CI run on a clean clone of commit 18fa264 (2026-12-23, ``signoff run`` of both configurations: paced_ladder SIGNOFF OPEN, pl_cdac SIGNOFF PASS), the drawn array simulated from its C-only extraction in every bench that holds it; other runs are named where they are used.
+and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results: the sign-off run on a clean clone of commit 0a59a09 (2026-12-24, ``signoff run`` of both configurations: paced_ladder SIGNOFF OPEN, pl_cdac SIGNOFF PASS), the drawn array simulated from its C-only extraction in every bench that holds it; other runs are named where they are used.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,10 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results
      - the transfer formula scaled the input by g
      - serious
      - formula corrected (only the DAC is scaled)
-     - row ``model_agrees``: not built yet (the real-number model), pending
+     - row ``model_agrees`` (the dc bench: transistors and the model with the same corner's block
+       parameters on the six inputs, +-0.90 V included): met, at most 1 LSB (tt and ff_hot; 0 at
+       ss_cold); the model scales only the DAC (``rtl/pl_model.sv``), and ``tests/test_model.py``
+       checks the ideal transfer
    * - R3
      - the trim search truncates; step and range budgets contradicted each other
      - serious
@@ -34,7 +37,7 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results
        budgets
      - rows ``trim_step``, ``trim_range`` (every corner), ``cal_offset`` (30 seeds),
        ``untrimmed_sigma``, ``untrimmed_sigma_cold``; the RTL bench's offsets in the top sixth of a
-       step (row ``logic_bench``): met: trim step at most 1.97 mV (ff_hot) against 2.54, trim range at least 15.6 mV (ss_cold) against 13.5, trimmed offset within +-0.31 LSB over 30 seeds, untrimmed sigma 2.33 mV (tt) and 1.27 mV (ss_cold) against 3, RTL bench 0 failed of 1344 checks
+       step (row ``logic_bench``): met: trim step at most 1.97 mV (ff_hot) against 2.54, trim range at least 15.6 mV (ss_cold) against 13.5, trimmed offset within +-0.31 LSB over 30 seeds, untrimmed sigma 2.33 mV (tt) and 1.27 mV (ss_cold) against 3, RTL bench (now around the model) 0 failed of 3825 checks
    * - R4
      - the main-string switches' resistance compresses the sub-string span
      - serious
@@ -51,7 +54,8 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results
      - moderate
      - the gain budget counts injection; the model will take the sampler's transfer
      - bench ``dc`` prints the gain error at every corner, ``sampler_dc`` the injection's part:
-       gain error of the six codes 5.5 % (ss_cold) to 6.8 % (ff_hot), offset error 0 to -0.17 LSB; the charge run's share from Cp alone is 5.6 to 7.0 % (L2)
+       gain error of the six codes 5.5 % (ss_cold) to 6.8 % (ff_hot), offset error 0 to -0.17 LSB; the charge run's share from Cp alone is 5.6 to 7.0 % (L2); the model takes the sampler's
+       transfer (a1 about -0.07 % at every corner) and gives 5.55 to 6.85 % (row ``model_agrees``)
    * - R7
      - the ready edge could clock the SAR register at any time
      - serious
@@ -75,7 +79,7 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results
      - the run-time budget covered one transient, not the suite
      - moderate
      - budgets for the whole-converter transient, the cal seeds and the suite
-     - the CPU-minutes table below: the suite took 209.3 CPU-minutes against 150 and a cal seed about 4.3 against 1 (open in ``signoff/pending``: budget_runtime_suite, budget_runtime_cal_seed; ``doc/failures/cal-deck-runtime.md``); the whole-converter transient of the power bench 8.8 against 6 (budget_runtime_power)
+     - the CPU-minutes table below: the suite took 193.6 CPU-minutes against 150 and a cal seed about 3.7 against 1 (open in ``signoff/pending``: budget_runtime_suite, budget_runtime_cal_seed; ``doc/failures/cal-deck-runtime.md``); the whole-converter transient of the power bench 7.5 against 6 (budget_runtime_power)
    * - C1
      - the boosted sampler overstressed the gate oxide at the start of tracking (about 2.2 V)
      - serious
@@ -93,14 +97,20 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results
    * - L1
      - the model's array equation ran the string backwards and halved the bits
      - serious
-     - equation corrected in the architecture
-     - not built yet: the model and its pytest case with ideal parameters (pending)
+     - equation corrected in the architecture; ``rtl/pl_model.sv`` follows it
+     - ``tests/test_model.py``: pl_ctrl with pl_model and ideal parameters gives the ideal code
+       (512 + v / LSB - 0.5 at the step centre) at 60 inputs over +-0.99 V and a tenth of a step
+       either side of 12 transitions, and a halved MSB weight or swapped strings fail it: passed;
+       row ``model_agrees`` at every corner: met (at most 1 LSB)
    * - L2
      - Cp from the array alone misses the comparator's and the sampler's loads
      - serious
      - Cp from a charge run on pl_core with the extracted array
-     - bench ``cp`` (rows ``core_cp``, ``core_fullscale``) gives Cp and the array's share: Cp 82.7 fF (tt) to 88.3 fF (ff_hot) on the larger side against 80 fF, of which the array's wiring is 55 fF (topp) and 39 fF (topn); gain error 5.6 to 7.0 %, full scale +-0.934 V (ff_hot) to +-0.947 V (ss_cold): rows ``core_cp`` and ``core_fullscale`` missed, open in ``signoff/pending`` (``doc/failures/top-plate-parasitic-over-budget.md``);
-       the model's use of it is not built yet
+     - bench ``cp`` (rows ``core_cp``, ``core_fullscale``) gives Cp and the array's share: Cp 82.7 fF (tt) to 88.3 fF (ff_hot) on the larger side against 80 fF, of which the array's wiring is 55 fF (topp) and 39 fF (topn); gain error 5.6 to 7.0 %, full scale +-0.934 V (ff_hot) to +-0.947 V (ss_cold): rows ``core_cp`` and ``core_fullscale`` missed, open in ``signoff/pending`` (``doc/failures/top-plate-parasitic-over-budget.md``).
+       The model's weights and C_s come from ``benches/model/array.sp``, a charge run on pl_core with
+       the extracted array, the sampler in hold and the comparator in reset, at the bench's corner
+       (sum of weights 0.938 to 0.950); row ``model_agrees`` at +-0.90 V: met, at most 1 LSB; the
+       model's gain error 5.55 to 6.85 % beside the transistors' 5.55 to 6.83 %
    * - L3
      - the unit map cancels gradients but not the neighbour coupling that the extraction adds
      - serious
@@ -112,13 +122,19 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results
      - the model's block runs broke the run-time budget
      - moderate
      - the dc bench runs the model at 28 MHz only; the trim table from seven points
-     - not built yet (the model); the CPU-minutes table below stands for the suite
+     - the block decks (``benches/model/``: array, string, comparator with seven trip points, noise,
+       sampler) take at most 1.68 CPU-minutes a corner with the model's run (bench ``sndr``, CPU-minutes
+       table below) against 3; the dc bench at 42 MHz runs the transistor deck alone; row
+       ``comp_superposition`` (codes 15 and 31 against the seven-point table): met, at most 0.27 mV
+       against 0.98; the suite stays over its budget (R10)
    * - L5
      - a DC-transfer run cannot give the sampler's tracking error
      - moderate
      - tau0 and tau2 fitted to the sampled near-Nyquist tone
-     - not built yet (the model); bench ``sampler`` already samples the tone (row
-       ``sampler_sndr``)
+     - ``benches/model/sampler.sp`` samples 16 points of an 875 kHz tone at 0.891 V; tau0 and tau2 are
+       fitted there (``measure.fit_tracking``, its tests in ``tests/test_measure.py``); row
+       ``model_sampler_sndr``: the model's sampler gives the sampled tone's SNDR within 0.11 dB of the
+       transistors' at every corner (against 1 dB): met
 
 CPU-minutes of each bench (R10)
 -------------------------------
@@ -131,27 +147,29 @@ the suite at most 150.
 
 .. cpu-minutes: begin
 
-From the CI run on a clean clone of commit 18fa264, 2026-12-23 (8 workers on 8 cores; the whole of .ci/run took 1652 s of wall time); the pl_cdac line is the sum of the five checks' times that signoff printed (DRC 6 s, LVS 1 s, extraction 1 s, its row 5 s, its fault 2 s).
+From the sign-off run on a clean clone of commit 0a59a09, 2026-12-24 (signoff run of both configurations, 8 workers on 8 cores; paced_ladder took 1640 s of wall time); the pl_cdac line is the sum of the five checks' times that signoff printed (DRC 6 s, LVS 1 s, extraction 1 s, its row 4 s, its fault 2 s).
 
 ===============================================  ====  ===========  =========
 Bench                                            Runs  CPU-minutes  Longest
 ===============================================  ====  ===========  =========
-cal                                                33        142.3       5.34
-dc                                                  6         36.4       6.46
-power                                               1          8.8       8.82
-sampler                                             3          4.6       1.72
-comp_vos                                           33          3.8       0.15
-dnl                                                 3          3.7       1.34
-comp                                                3          3.2       1.11
-sampler_dc                                          3          1.7       0.66
-settle                                              3          1.6       0.57
-cdac_weights                                       30          1.6       0.08
-cp                                                  3          1.0       0.36
-pl_cdac.toml (DRC, LVS, extraction, row, fault)     1          0.2       0.25
-cdac                                                3          0.2       0.06
-rstring                                             3          0.1       0.03
+cal                                                33        123.6       3.97
+dc                                                  6         36.9       7.45
+power                                               1          7.5       7.53
+sndr                                                3          4.6       1.68
+comp                                                3          4.2       1.50
+comp_vos                                           33          3.9       0.15
+sampler                                             3          3.3       1.14
+dnl                                                 3          2.8       0.96
+cdac_weights                                       30          1.5       0.07
+sampler_dc                                          3          1.5       0.51
+flow                                                1          1.2       1.20
+settle                                              3          1.2       0.40
+cp                                                  3          1.0       0.33
+pl_cdac.toml (DRC, LVS, extraction, row, fault)     1          0.2       0.23
+cdac                                                3          0.1       0.04
+rstring                                             3          0.1       0.02
 logic                                               1          0.0       0.00
-whole suite                                       129        209.3
+whole suite                                       133        193.6
 ===============================================  ====  ===========  =========
 
 .. cpu-minutes: end

@@ -11,8 +11,9 @@ END = ".. cpu-minutes: end"
 
 
 def runs(spec):
-    """{bench: [minutes of each run]}: a run's time is its log's last write less its deck's (one
-    ngspice thread a run, so on an unloaded machine its wall time is its CPU time)."""
+    """{bench: [minutes of each run]}: a run's time is its log's last write less its deck's, or for a
+    command bench less its command line's (one ngspice thread a run, so on an unloaded machine its wall
+    time is its CPU time; the flow's OpenROAD steps use up to four threads, which this counts as one)."""
     out = collections.defaultdict(list)
     for bench in sorted(os.listdir(spec)):
         folder = os.path.join(spec, bench)
@@ -20,8 +21,8 @@ def runs(spec):
             continue
         for run in os.listdir(folder):
             deck, log = (os.path.join(folder, run, f) for f in ("run.sp", "run.log"))
-            if not os.path.exists(deck):          # a command bench: its own log, from its folder's start
-                deck, log = os.path.join(folder, run), os.path.join(folder, run, "command.log")
+            if not os.path.exists(deck):          # a command bench: its log, from its command line's write
+                deck, log = (os.path.join(folder, run, f) for f in ("command.log.cmd", "command.log"))
             start = deck
             if not os.path.exists(log):
                 sys.exit(f"cpu_minutes: {log} is missing")

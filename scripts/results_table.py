@@ -27,16 +27,41 @@ def load_config(path, seen=None):
     return benches, rows
 
 
-def view_of(bench, layouts):
-    """Which view of each block a bench simulates: read from the cells its deck instantiates."""
+# figures of command benches that the real-number model gives (its parameters from the bench's block
+# runs), alone or against the transistors
+MODEL = {"sndr.sndr_db", "linearity.dnl_min_lsb", "linearity.dnl_max_lsb", "linearity.inl_min_lsb",
+         "linearity.inl_max_lsb", "linearity.missing_codes"}
+AGAINST = {"dc.gap_lsb", "sndr.sampler_gap_db"}
+
+
+def view_of(bench, layouts, figure):
+    """Which view of each block a bench simulates: read from the cells its deck instantiates, or for
+    a command bench from the cells it lists (the model's figures say so)."""
     if "command" in bench:
-        return "RTL" if "logic" in bench["name"] else "own command"
-    deck = re.sub(r"\n\+", " ", open(bench["deck"]).read())
-    used = set(re.findall(r"^\s*x\S*\s[^\n]*?\b(pl_\w+)\s*$", deck, re.M | re.I))
-    if "pl_core" in used:
-        used |= {"pl_cdac", *BLOCKS}
-    if not used:
-        raise SystemExit(f"results_table: no pl_ cell is instantiated in {bench['deck']}")
+        if bench["name"] == "logic":
+            return "RTL"
+        if bench["name"] == "flow":
+            return "routed controller"
+        cells = bench.get("cell", [])
+        used = set([cells] if isinstance(cells, str) else cells)
+        if not used:
+            raise SystemExit(f"results_table: command bench {bench['name']} lists no cell and has no view")
+    else:
+        deck = re.sub(r"\n\+", " ", open(bench["deck"]).read())
+        used = set(re.findall(r"^\s*x\S*\s[^\n]*?\b(pl_\w+)\s*$", deck, re.M | re.I))
+        if "pl_core" in used:
+            used |= {"pl_cdac", *BLOCKS}
+        if not used:
+            raise SystemExit(f"results_table: no pl_ cell is instantiated in {bench['deck']}")
+    cells = blocks_view(used, layouts)
+    if figure in MODEL:
+        return f"model (parameters from {cells})"
+    if figure in AGAINST:
+        return f"model against {cells}"
+    return cells
+
+
+def blocks_view(used, layouts):
     drawn = sorted(c for c in used if c in layouts)
     rest = sorted(c for c in used if c not in layouts and c != "pl_core")
     if drawn and rest:
@@ -54,7 +79,7 @@ def add_views(table, config):
     about = {}
     for r in rows:
         bench = by_bench.get(r["figure"].split(".")[0])
-        about[r.get("about", r["name"])] = view_of(bench, layouts) if bench else "not built"
+        about[r.get("about", r["name"])] = view_of(bench, layouts, r["figure"]) if bench else "not built"
     out = []
     for line in table.splitlines():
         cells = line.split(" | ")
