@@ -303,7 +303,7 @@ The model's parameters from the block runs of the sndr bench (the dc bench's are
 - The model's sampler (a1 from the DC frames, tau0 and tau2 fitted to 16 samples of the tone) gives
   the sampled tone's SNDR within 0.11 dB of the transistor sampler's at every corner (row
   `model_sampler_sndr`, finding L5); the fit's residual is 6 to 8 uV rms.
-- Current at tt: 233.9 uA, of which 99.8 uA analog (VDD 12.1, VREFP 87.7) and 134.2 uA the routed
+- Current at tt: 233.9 uA, of which 99.8 uA analog (VDD 12.1, VREFP 87.7; the own row `current_analog`, added after this run, holds it to the architecture's 119 uA) and 134.2 uA the routed
   controller (OpenSTA on the routed netlist with its parasitics; only the 48 ports take activity from
   the VCD, the rest is propagated, and 94 % of it is clock-driven; open: budget_ctrl_current).
 - The routed controller: 461 cells, 7853 um2 of cells in a 12313 um2 core; no violation; slack at
