@@ -1,11 +1,4 @@
-"""Post script of the power bench: the controller's current from its routed netlist, and the total.
-
-The controller goes through the stock flow (flow/run.sh) into this run's folder; OpenSTA's report_power
-then reads the routed netlist with its parasitics from the router's extraction, the typical Liberty, a
-28 MHz clock and the activity that the bench's co-simulation dumped (ctrl.vcd, scope ctrl_vcd/dut).
-The VCD holds the RTL's nets: the routed nets that keep an RTL name take their activity from it, the
-cells that the flow adds (buffers, the clock tree, ties) have none and get OpenSTA's propagated estimate.
-"""
+"""Post script of the power bench: the controller's current from its routed netlist, and the total."""
 import os
 import re
 import subprocess

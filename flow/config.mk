@@ -1,6 +1,4 @@
-# The controller through the kit's stock OpenROAD flow (ORFS) on ihp-sg13g2, sg13g2_stdcell.
-# flow/run.sh calls: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=<build folder>
-# Paths count from this file's folder, so the make can start anywhere.
+# The controller through the kit's stock OpenROAD flow on ihp-sg13g2
 PL_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PL_ROOT := $(abspath $(PL_FLOW)/..)
 

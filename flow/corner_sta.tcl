@@ -1,7 +1,4 @@
-# Timing of the routed controller at one Liberty corner, in a session of its own (one corner loaded):
-# the flow's SPEF from the routed design, the committed SDC with the tree built (propagated clocks, 5 % derates).
-# Env: PL_RESULTS (the flow's results folder), PL_SDC, PL_LIB, PL_CORNER, PL_OUT (a key = value file).
-# With PL_CHECKS=1 it also counts the detailed-route DRC and antenna violations of 6_final.odb.
+# Timing of the routed controller at one Liberty corner
 proc pl_fail {msg} {
     puts stderr "corner_sta: $msg"
     exit 1

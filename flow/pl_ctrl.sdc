@@ -1,7 +1,5 @@
-# pl_ctrl: timing constraints for the flow (flow/run.sh) and its timing at the slow and fast corners
-#
-# The clock is timed at 42 MHz (23.81 ns), the specification's stretch rate. The normal rate, 28 MHz
-# (35.7 ns), has the same 14 cycles a sample and every window longer, so timing met at 42 MHz covers both.
+# pl_ctrl: timing constraints
+# clk at 42 MHz, the stretch rate: 28 MHz has the same 14 cycles a sample and every window longer
 set period 23.81
 set half   [expr {$period / 2.0}]
 

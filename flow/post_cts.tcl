@@ -1,5 +1,4 @@
-# After the clock tree: read the SDC again with the tree built (propagated clocks), repair setup and
-# hold at both corners, and legalise what the repair moved
+# After the clock tree: the SDC read again, timing repaired, placement legalised
 set ::clock_tree_built 1
 read_sdc $::env(PL_SDC)
 estimate_parasitics -placement

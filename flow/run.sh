@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# The controller (rtl/pl_ctrl.sv, rtl/pl_strdec.sv) through the kit's stock OpenROAD flow on ihp-sg13g2,
-# from Yosys to the routed design (6_final.odb), then timed at the slow and the fast Liberty corner,
-# one corner a session, with the routed parasitics and 5 % derates. Prints the figures of the flow bench.
-# Usage: bash flow/run.sh [build folder]   (default $SIGNOFF_DIR, else build/flow)
+# The controller's OpenROAD flow, then its timing at the slow and fast Liberty corners
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$(realpath -m "${1:-${SIGNOFF_DIR:-build/flow}}")

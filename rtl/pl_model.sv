@@ -1,36 +1,4 @@
 // pl_model: real-number model of the analog core (sampler, array, strings, comparator)
-//
-// The core's logic ports as pl_ctrl drives them, and the differential input as two reals. It is a
-// model for Icarus (-g2012), not synthesisable. Parameters (SI units) come at time zero from the
-// text file named by +par=PATH, one entry a line: `key index value`, index 0 for scalars, '#' starts a
-// comment (a whole line, or after the value). Every key below is required; a missing file, an
-// unparsed line, an unknown key, an index out of range, a repeated entry or a missing entry is fatal.
-//   vref_a 0      reference at the array's pins under the string current (VREF'), V
-//   w k           weight of b[k] (bits 6..9), C_k / (C_side + Cp), k = 0..3; ideal 2^k / 16
-//   wx 0          weight of the extra unit; ideal 1/16
-//   cs_f 0        a side's sampling capacitance, F (kT/C)
-//   temp_k 0      temperature, K
-//   a1 0          sampler gain term (injection's odd part)
-//   tau0 0, tau2 0  tracking error -(tau0 + tau2 vd^2) dvd/dt, s and s/V^2
-//   droop 0       change of the held difference over 360 ns per volt held (signed: a leak toward
-//                 zero is negative), applied in proportion to the time since the sampling instant
-//   tap_p c, tap_n c  string outputs at code c = 0..63, V (P falls from VREFP, N rises from VREFN)
-//   tau_s 0       string settling time constant, s
-//   vt16 0        comparator trip point at trim 16, half 0, V (differential input where cmp flips)
-//   kt j          trip change when trim bit j of code 16 is toggled (j < 4 set, j = 4 cleared), V
-//   kh 0          trip change with half = 1, V
-//   sn 0          comparator input-referred noise, V rms
-//   tdec 0        strobe rise to cmp, s; rdy follows cmp by 0.2 ns, and only if the strobe is still
-//                 high (a later decision is none); rdy falls 0.1 ns after the strobe falls, so the
-//                 controller's vote register, clocked by the same falling clock edge, still sees it
-// kT/C is off with temp_k 0 (or negligible with cs_f 1 F); comparator noise is off with sn 0.
-// Gaussian draws: $dist_normal on the seed given by +seed=N (default 1), so a run is reproducible.
-//
-// The input: vd = vinp - vinn. The sampler takes the input as a straight line through its last two
-// updates when both lie within 1 ns before the sampling instant (a bench that moves the input updates
-// it every 0.1 ns or finer there, so the value is extrapolated to the instant and dvd/dt is the
-// secant); otherwise the input is taken as held (dvd/dt = 0), as for a DC input. Updates in one time
-// step count as one.
 
 `timescale 1ns / 1ps
 

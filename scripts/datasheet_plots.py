@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Generates the datasheet's plots: DNL and INL against code, the transfer curve, the FFT.
-
-Each plot is a small PNG (640 x 400 px) with a caption line naming the run that made it.
-
-    datasheet_plots.py --dnl tt=dnl_tt.csv --dnl ss=dnl_ss.csv --transfer transfer.csv \
-                       --fft codes.txt --out doc/plots --run "signoff run of commit abc1234"
-
---dnl CORNER=FILE   (repeatable) columns code,dnl,inl with a header line -> dnl_inl.png
---transfer FILE     columns vin,code with a header line                  -> transfer.png
---fft FILE          one code a line, a coherent record                   -> fft.png (SNDR in the title)
-A missing or garbled file stops the script with a message and exit status 1.
-"""
+"""Generates the datasheet's plots: DNL and INL against code, the transfer curve, the FFT."""
 import argparse
 import io
 import os

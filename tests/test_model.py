@@ -1,10 +1,4 @@
-"""The real-number model pl_model with pl_ctrl (benches/model/tb_conv.sv) against the ideal transfer.
-
-With the ideal parameters (tests/cases/model_ideal.par) every input v must give
-code = floor(v / LSB) + 512, clipped to 0..1023 (512 + v / LSB - 0.5 at the centre of a step).
-A parameter file with a halved bit weight or with the strings run backwards must fail that check.
-Icarus missing, a build that fails or a bench that exits non-zero fails the test.
-"""
+"""The real-number model pl_model with pl_ctrl (benches/model/tb_conv.sv) against the ideal transfer."""
 
 import math
 import os

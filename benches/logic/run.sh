@@ -1,9 +1,5 @@
 #!/usr/bin/env bash
-# The controller's RTL benches, both against the real-number model with its ideal parameters:
-#   tb_pl_ctrl  self-checking bench (every code, R3, R7, R8 sequences): rtl_checks, rtl_fails
-#   tb_reset    outputs unknown (x or z) after reset: reset_unknown, the output bits (of 44) that
-#               were ever unknown at a checked clock edge; reset_edges, the edges checked
-# A bench that cannot be built or does not finish makes the script exit non-zero.
+# The controller's RTL benches against the real-number model
 set -u
 cd "$(dirname "$0")/../.."
 out=${SIGNOFF_DIR:-build/logic}

@@ -1,12 +1,4 @@
 // tb_pl_ctrl: the controller's self-checking bench, pl_ctrl against the real-number model pl_model
-//
-// Run with +par=tests/cases/model_ideal.par (ideal array, strings and comparator; the bench sets the
-// comparator's offset vt16 per case by assigning the model's variable after it has loaded). Every
-// code that drdy presents is checked against the reference SAR code of the model's held sample with
-// the model's trip point; the sequences below add their own checks. cmp and rdy pass from the model to
-// the controller through a small switch in the bench, which replaces them for one strobe (a late
-// answer, no answer) or injects a ready pulse in track (design review R7).
-// Prints "PASS N checks" or "FAIL n of N checks".
 
 `timescale 1ns / 1ps
 

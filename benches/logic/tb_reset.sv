@@ -1,13 +1,4 @@
 // tb_reset: no output of pl_ctrl is unknown (x or z) after reset
-//
-// pl_ctrl with pl_model (+par=PATH; cmp and rdy come from the model, the input is a DC level). The
-// clock runs from time zero; RST_N is unknown until it falls at 1 ns, stays low through three rising
-// edges and is released; calibration and three frames follow; then RST_N falls again in the middle of
-// a conversion (asynchronously, between clock edges), and after the release a second calibration and
-// two frames. At every clock edge after RST_N first falls, each of the 44 output bits is checked
-// twice: as the edge comes (the value held through the half cycle before it) and 0.1 ns after it.
-// Prints "RESET unknown_bits N checked_edges M": N counts output bits that were unknown at any
-// check (0..44), M the edges checked; the first instant of each unknown bit is printed before it.
 
 `timescale 1ns / 1ps
 

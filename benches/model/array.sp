@@ -1,8 +1,4 @@
-model array: bit weights, extra-unit weight, sampling capacitance and string settling by a charge run on pl_core
-* The sampler in hold and the comparator in reset, so that the top plates carry every load that they
-* carry in a conversion (review finding L2). Bench-ideal switches hold the top plates at 0.5 V until tf;
-* while held, the MSB is switched and back (its charge gives Cu); then, floating, each bit is switched
-* alone and back, and the strings step from code 0 to code 32.
+model array: bit weights, sampling capacitance and string settling by a charge run on pl_core
 .include $ROOT/design/pl_core.spice
 .param t1 = 20n
 .param t2 = 50n

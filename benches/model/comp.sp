@@ -1,7 +1,4 @@
-model comp: the comparator's trip table from seven points, its decision time and integration time
-* Seven trip points by bisection: code 16, code 16 with each trim bit toggled (0, 17, 18, 20, 24), and
-* code 16 with half; the model builds every other code by superposition (benches/comp.sp checks that at
-* codes 15 and 31). Then a timing run at code 16 with the input 1 mV either side of its trip point.
+model comp: the comparator's seven trip points, decision time and integration time
 .options method=gear reltol=1e-4
 vdd vdd 0 {vdd}
 vss vss 0 0

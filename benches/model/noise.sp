@@ -1,13 +1,4 @@
 model noise: the comparator's input-referred noise, an estimate from .noise
-* A StrongARM has no steady operating point in evaluation (its integrating nodes fp and fn have no DC
-* path), so .noise cannot run on pl_comp itself. This estimate takes the stage that dominates the
-* noise, the input pair integrating onto fp and fn, and copies pl_comp's devices (bias sink and diode,
-* tail source, strobe switch, the six fingers a side with their bodies on the tail) with the drains held
-* at 0.15 V (the middle of the integration, fp and fn rising from 0 toward |Vtp|). The differential
-* drain current, referred to the differential input, gives the white density; an integrator of length
-* tint has a noise bandwidth of 1 / (2 tint), with tint from the comparator deck's timing run. The
-* noise of the cross-coupled stage, divided by the integration gain, is left out. An estimate, reported
-* as one; the device lines below must follow design/pl_comp.spice.
 .options method=gear reltol=1e-4
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,10 +1,4 @@
-model sampler: the sampler's DC transfer, its tracking error on the near-Nyquist tone and its droop
-* pl_sampler with the bench's sources, loaded by the sampling capacitance of the array's charge run
-* (cs, a side, passed in by the bench). A short calibration, a warm-up frame, four DC frames
-* (-0.90, +0.90, -0.45, +0.45 V; each input switches two cycles after the previous sampling instant, as
-* in the dc bench), then 16 frames of a coherent tone, 7 cycles in 16 samples (875 kHz, near
-* Nyquist), 0.891 V differential peak. The held value is read 5 ns after each sampling instant, and
-* again 360 ns later (the end of a conversion).
+model sampler: the sampler's DC transfer, tracking error and droop
 .options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 .param cs = 1.4p
 .param tclk={1/28e6} tfr=500n tc0=10n tf0={10n+4/28e6}

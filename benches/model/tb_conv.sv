@@ -1,25 +1,4 @@
-// tb_conv: the converter as a model, pl_ctrl with pl_model, for the sndr and dc benches
-//
-// Build: iverilog -g2012 -s tb_conv -o X rtl/pl_strdec.sv rtl/pl_ctrl.sv rtl/pl_model.sv benches/model/tb_conv.sv
-// Run:   vvp -n X +par=PARAMS +out=CODES [+seed=N] [+fclk=HZ] and one of
-//          +dc=PATH                               one differential input (V) a line, '#' comments
-//          +tone_amp=V +tone_cycles=M +n=N [+tone_phase=RAD]
-// The clock (default 28 MHz) has a whole number of picoseconds a period; RST_N is low from time zero
-// and rises half a cycle before the third rising edge, then calibration, then frames.
-// DC: input k is held through frame k: frame 0's from time zero, input k from two cycles after frame
-// k-1's sampling instant (as benches/dc.sp does). The run stops after one code an input.
-// Tone: vd(t) = amp sin(2 pi fin t + phase), t from time zero, fin = (fclk / 14) M / N with the clock
-// as simulated, at 0.5 V common mode. The input is updated at every falling clock edge and at 0.1 ns and 0.05 ns
-// before every rising edge, so before each sampling instant (smp falls at a rising edge) the model
-// extrapolates its last two updates to the instant (at 1 MHz and 0.89 V: value error below 0.1 uV,
-// slope error below 5e-4 of the peak slope). The run stops after N codes.
-// Output (+out): a header of '#' lines, among them `# cal_cycles C` (rising edges from the first after
-// RST_N rises to the one after which cal_done is high) and `# trim T` (the trim code after
-// calibration, decimal); then one line a conversion in frame order, frame 0's first (the first drdy
-// after calibration): `code vd dvd_dt`, the code in decimal, the bench's exact differential input at
-// that frame's sampling instant (V) and its slope there (V/s; 0 for DC).
-// Fatal (non-zero exit): a missing or unreadable plusarg or file, calibration past 96 cycles, no drdy
-// within two frames, a drdy without a sampled frame behind it.
+// tb_conv: the converter as a model, pl_ctrl with pl_model
 
 `timescale 1ns / 1ps
 

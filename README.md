@@ -191,9 +191,47 @@ at the bench's corner from block runs with the corner's models and the drawn arr
 | `noise.sp` | .noise on a copy of pl_comp's input stage (bias, tail source, strobe switch, the six fingers a side) with fp and fn held at 0.15 V; a StrongARM has no steady operating point in evaluation, so .noise cannot run on pl_comp itself | the white input-referred density; sigma = density x sqrt(1 / (2 tint)), an estimate |
 | `sampler.sp` | pl_sampler into C_s: four DC frames (+-0.90, +-0.45 V), then 16 samples of a coherent 875 kHz tone at 0.891 V peak; held values 5 ns and 360 ns after each sampling instant | a1 (the DC frames' slope), droop, tau0 and tau2 fitted to the tone (finding L5, `measure.fit_tracking`) |
 
-The converter as a model is `benches/model/tb_conv.sv` (pl_ctrl with pl_model; a list of DC inputs
-or a coherent tone; one code a line out). With ideal parameters it gives the ideal code at every
-input (`tests/test_model.py`).
+The parameter file (`+par=PATH`): one entry a line, `key index value`, SI units, index 0 for a
+scalar, `#` starts a comment; every key is required, and a missing file, an unparsed line, an unknown
+key, an index out of range, a repeated or a missing entry stops the model.
+
+| Key | What |
+|---|---|
+| vref_a | VREF', the reference at the array's pins under the string current |
+| w 0..3, wx | the weights of b[0]..b[3] (bits 6..9) and of the extra unit, C_k / (C_side + Cp); ideal 2^k / 16 and 1/16 |
+| cs_f, temp_k | a side's sampling capacitance and the temperature, for kT/C (off with temp_k 0) |
+| a1, tau0, tau2 | the sampler's gain term and tracking error -(tau0 + tau2 vd^2) dvd/dt |
+| droop | change of the held difference over 360 ns per volt held (a leak toward zero is negative), in proportion to the time since the sampling instant |
+| tap_p 0..63, tap_n 0..63, tau_s | the strings' outputs at each code (P falls from VREFP, N rises from VREFN) and their settling time constant |
+| vt16, kt 0..4, kh | the trip point at trim 16 and half 0; its change with trim bit j of code 16 toggled (j < 4 set, j = 4 cleared); its change with half |
+| sn, tdec | the comparator's input-referred noise (off with 0) and the strobe-to-cmp time; rdy follows cmp by 0.2 ns if the strobe is still high, and falls 0.1 ns after the strobe falls, so that the controller's vote register, clocked by the same falling edge, still sees it |
+
+The sampler takes the input as a straight line through its last two updates when both lie within
+1 ns before the sampling instant (extrapolated to the instant, dvd/dt the secant), and as held
+otherwise.
+
+The converter as a model is `benches/model/tb_conv.sv`: `iverilog -g2012 -s tb_conv` with
+rtl/pl_strdec.sv, rtl/pl_ctrl.sv, rtl/pl_model.sv and itself, then `vvp -n X +par=P +out=F
+[+seed=N] [+fclk=HZ]` and either `+dc=PATH` (one differential input a line, each held through its
+frame and changed two cycles after the previous sampling instant, as benches/dc.sp does) or
+`+tone_amp=V +tone_cycles=M +n=N [+tone_phase=RAD]` (fin = (fclk / 14) M / N on the clock as
+simulated, the input updated at each falling clock edge and 0.1 and 0.05 ns before each rising one).
+RST_N rises half a cycle before the third rising edge. The output file has `#` lines, among them
+`# cal_cycles C` and `# trim T`, then one line a conversion in frame order: the code, the exact input
+at its sampling instant and its slope (0 for DC). A bad argument or file, calibration past 96 cycles,
+or no drdy within two frames stops it with a non-zero exit. With ideal parameters
+(`tests/cases/model_ideal.par`) it gives the ideal code at every input (`tests/test_model.py`).
+
+The controller's RTL benches (`benches/logic/run.sh`) run against pl_model with those ideal
+parameters: `tb_pl_ctrl.sv` sets the comparator's offset per case by assigning the model's vt16 after
+it has loaded, checks every code that drdy presents against the reference SAR code of the model's
+held sample, and replaces cmp and rdy for one strobe (a late answer, no answer) or injects a ready
+pulse in track (R7); it prints `PASS N checks` or `FAIL n of N checks`. `tb_reset.sv` starts with
+RST_N unknown, low from 1 ns for three rising edges, then released through calibration and three
+frames, then asserted again in mid-conversion and released for a second calibration; at every clock
+edge after RST_N first falls it checks each of the 44 output bits as the edge comes and 0.1 ns after,
+and prints the count of bits ever unknown. A bench that cannot be built or does not finish makes the
+script exit non-zero.
 
 ## The controller's flow
 
@@ -204,7 +242,16 @@ at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty corner, each in
 session, with 5 % early and late derates, and prints the flow bench's figures. The constraints
 (`flow/pl_ctrl.sdc`) time clk at 42 MHz, which covers 28 MHz; rdy is a clock of its own on its
 port (the SAR register's), strobe is clk gated (held between 0.3 and 1.5 ns after clk), and the
-array's select outputs must settle 9 ns before the next strobe.
+array's select outputs must settle 9 ns before the next strobe. `flow/config.mk` is the flow's design
+configuration (paths count from its own folder); `pre_cts.tcl` and `post_cts.tcl` release and keep the
+gates that the SDC holds around the clock tree and repair timing with the tree built;
+`make_tracks.tcl` and `fastroute.tcl` put the tracks on the cells' grid and hold back 30 % of each
+layer in global routing; `corner_sta.tcl` times one corner (environment: PL_RESULTS, the flow's
+results folder; PL_SDC; PL_LIB; PL_CORNER; PL_OUT, a `key = value` file; PL_CHECKS=1 also counts the
+route DRC and antenna violations of 6_final.odb). The power bench's post script (`benches/power_post.py`)
+runs the same flow into its own run folder and OpenSTA's report_power on the routed netlist with its
+parasitics, the typical Liberty, 28 MHz and the co-simulation's activity; the nets that keep an RTL
+name take activity from the VCD, the cells that the flow adds get OpenSTA's propagated estimate.
 
 ## Results
 
