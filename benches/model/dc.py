@@ -1,13 +1,4 @@
-"""Command bench dc: six DC inputs on transistors and on the real-number model at one corner.
-
-The whole-converter transistor deck (benches/dc.sp: pl_core with the extracted pl_cdac and the
-controller through d_cosim) converts the six inputs after start-up calibration; inl_lsb, gain and
-offset error come from the least-squares line through them (the specification, section 3). At the
-2 MS/s clock the bench then runs the block decks of this corner (benches/model/params.py) and the
-model (pl_ctrl with pl_model) on the same six inputs, and prints gap_lsb, the largest code difference
-between the two (row model_agrees). At 42 MHz it runs the transistor deck alone: no row reads the gap
-there.
-"""
+"""Command bench dc: six DC inputs on transistors and on the real-number model at one corner."""
 import os
 import sys
 
@@ -54,9 +45,7 @@ def main():
         if abs(fclk - FCLK_NOMINAL) > 1.0:
             print(f"dc: fclk = {fclk:.4g} Hz: the transistor deck alone (no model run)")
             return 0
-        par, rep = P.block_params(run_dir)
-        path = os.path.join(run_dir, "params.par")
-        P.write_par(par, path, f"model parameters, corner {os.environ.get('SIGNOFF_CORNER')}")
+        path = P.corner_params(run_dir)
         inp = os.path.join(run_dir, "dc_inputs.txt")
         with open(inp, "w") as fh:
             fh.write("".join(f"{v}\n" for v in INPUTS))
@@ -68,8 +57,6 @@ def main():
         print(f"dc: the model gave {len(codes_m)} codes for {len(INPUTS)} inputs", file=sys.stderr)
         return 1
     fit_m = measure.best_fit(INPUTS, codes_m, vref=vref)
-    for k, v in rep.items():
-        print(f"{k} = {v:.6g}")
     for i, c in enumerate(codes_m, 1):
         print(f"model_code{i} = {c}")
     print(f"model_cal_cycles = {head['cal_cycles']}")

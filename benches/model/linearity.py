@@ -1,13 +1,4 @@
-"""Command bench linearity (outside CI, make linearity): DNL and INL over every code on the model.
-
-A full linearity record is far too long for transistors, so this runs the corner's block decks
-(benches/model/params.py) and then the real-number model with them: a coherent sine of 0.98 V
-differential peak, past the full scale at both ends, N = 65536 samples and a prime number of cycles,
-measured by the sine-histogram method (python/paced_ladder/measure.py: transitions_sine, linearity);
-and the -1 dBFS near-Nyquist tone of the sndr bench (4096 samples) for the spectrum. It writes
-dnl.csv (code, dnl, inl), transfer.csv (vin, code: the sine record's first 4096 samples) and
-fft_codes.txt (the tone, one code a line) in its run folder and prints the extremes. Kinds of noise and their seeds as in sndr.
-"""
+"""Command bench linearity (outside CI, make linearity): DNL and INL over every code on the model."""
 import os
 import sys
 
@@ -25,9 +16,7 @@ N_TONE, AMP_TONE = 4096, 0.891
 def main():
     run_dir = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        par, rep = P.block_params(run_dir)
-        path = os.path.join(run_dir, "params.par")
-        P.write_par(par, path, f"model parameters, corner {os.environ.get('SIGNOFF_CORNER')}")
+        path = P.corner_params(run_dir)
         m_hist = measure.prime_near(N_HIST / 2 - 1)
         codes, vd, _, _ = runmodel.run(run_dir, path, os.path.join(run_dir, "hist_codes.txt"),
                                        [f"+tone_amp={AMP_HIST}", f"+tone_cycles={m_hist}", f"+n={N_HIST}"])
@@ -54,8 +43,6 @@ def main():
     with open(os.path.join(run_dir, "fft_codes.txt"), "w") as fh:
         fh.write("".join(f"{c}\n" for c in tone))
     s, _ = measure.sndr_db(tone, signal_bin=m_tone)
-    for k, v in rep.items():
-        print(f"{k} = {v:.6g}")
     print(f"dnl_min_lsb = {lin['dnl_min']:.4f}")
     print(f"dnl_max_lsb = {lin['dnl_max']:.4f}")
     print(f"dnl_min_code = {lin['dnl_min_code']}")

@@ -1,20 +1,4 @@
-"""The real-number model's parameters at one corner, from block runs on transistors.
-
-Runs the block decks of benches/model/ with the corner's models and cells ($SIGNOFF_HEADER and
-$SIGNOFF_NETLIST from signoff, the drawn pl_cdac as its extraction) in the bench's own run folder, and
-writes the parameter file that rtl/pl_model.sv reads (one `key index value` a line, SI units):
-
-  array.sp    charge run on pl_core (sampler in hold, comparator in reset): vref_a, w[0..3], wx, cs_f,
-              and tau_s, the string output's settling with the array as its load
-  string.sp   the 64 tap voltages of each string: tap_p, tap_n
-  comp.sp     the trip table from seven points (vt16, kt[0..4], kh), the decision time tdec and the
-              integration time tint
-  noise.sp    the input pair's white density from .noise; sn = density x sqrt(1 / (2 tint)), an estimate
-  sampler.sp  a1 from four DC frames, tau0 and tau2 fitted to 16 samples of a near-Nyquist tone
-              (review finding L5), droop from the DC frames
-
-Every run must finish and print each figure that is read; otherwise the bench fails.
-"""
+"""The real-number model's parameters at one corner, from block runs on transistors."""
 import math
 import os
 import re
@@ -169,16 +153,23 @@ def write_par(params, path, title):
                 fh.write(f"{key} {i} {v:.9e}\n")
 
 
+def corner_params(run_dir):
+    """The block runs of this corner: writes params.par in run_dir, prints the block figures, returns
+    the file's path."""
+    params, rep = block_params(run_dir)
+    path = os.path.join(run_dir, "params.par")
+    write_par(params, path, f"model parameters, corner {os.environ.get('SIGNOFF_CORNER')}")
+    for k, v in rep.items():
+        print(f"{k} = {v:.6g}")
+    return path
+
+
 def main():
-    run_dir = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        params, rep = block_params(run_dir)
+        corner_params(os.path.abspath(os.environ.get("SIGNOFF_DIR", ".")))
     except BenchError as e:
         print(f"params: {e}", file=sys.stderr)
         return 1
-    write_par(params, os.path.join(run_dir, "params.par"), f"model parameters, corner {os.environ.get('SIGNOFF_CORNER')}")
-    for k, v in rep.items():
-        print(f"{k} = {v:.6g}")
     return 0
 
 
