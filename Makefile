@@ -2,7 +2,8 @@
 #   make demo       convert the six DC inputs at the typical corner and print the codes
 #   make test       pytest, the controller's RTL bench, and every sign-off configuration in signoff/
 #   make layout     the drawn capacitor array (build/layout/pl_cdac.gds) and its picture
-#   make crossings  the block benches at the corner crossings, once, outside CI (doc/crossings.md)
+#   make crossings  the block benches and the whole converter's dc bench at the corner crossings,
+#                   once, outside CI (doc/crossings.md)
 #   make mismatch   the array's weights over 300 fixed seeds, outside CI (doc/mismatch.md)
 #   make solver     the dc and power decks against reltol = 1e-4 at 0.1 ns, outside CI (doc/solver-tolerance.md)
 #   make linearity  DNL and INL over every code on the model at the three corners, outside CI (doc/linearity.md)
@@ -66,10 +67,13 @@ signoff: cosim layout
 
 test: pytest rtl-test signoff
 
-# Once, outside CI: the block benches at the crossings of the specification's ranges.
+# Once, outside CI: the block benches and the whole converter's dc bench at the crossings of the
+# specification's ranges.
 crossings: cosim layout
-	signoff sim sweeps/crossings.toml cdac cdac_weights rstring sampler_dc sampler comp settle --out build/crossings
+	signoff sim sweeps/crossings.toml cdac cdac_weights rstring sampler_dc sampler comp settle dc --out build/crossings
 	$(PYTHON) scripts/results_table.py build/crossings/spec/table.md --readme doc/crossings.md --config sweeps/crossings.toml \
+	    --run "signoff sim sweeps/crossings.toml (make crossings), $$(date -u +%F), $$(git describe --always --dirty)"
+	$(PYTHON) scripts/dc_codes_table.py build/crossings/spec/dc --doc doc/crossings.md \
 	    --run "signoff sim sweeps/crossings.toml (make crossings), $$(date -u +%F), $$(git describe --always --dirty)"
 
 # Once, outside CI: the drawn array's weights over 300 fixed mismatch seeds at tt.
@@ -81,7 +85,7 @@ mismatch: cosim layout
 # Once, outside CI: the dc and power decks against a reference with reltol = 1e-4 and the 0.1 ns step.
 solver: cosim layout
 	@mkdir -p $(BUILD)/solver
-	for b in dc power; do sed -e 's/^\.options method=gear .*/.options method=gear reltol=1e-4/' \
+	for b in dc power; do sed -e 's/^\.options method=[a-z]* .*/.options method=gear reltol=1e-4/' \
 	    -e 's/^\(\.tran 0\.1n {[^}]*}\) 0 0\.3n$$/\1/' benches/$$b.sp > $(BUILD)/solver/$$b.sp; done
 	signoff sim sweeps/solver.toml dc power --samples 0 -j 4 --out $(BUILD)/solver/run
 

@@ -42,7 +42,10 @@ rrst rst_s rst_a 1k
 crst rst_a 0 5f
 * the bench's measurement switch and strobe (ideal; they change in mclk's low phase)
 vmeas meas_a 0 pwl(0 {vdd} {tu1+15n} {vdd} {tu1+15.1n} 0 {tt0-45n} 0 {tt0-44.9n} {vdd})
-vmclk mclk_a 0 pulse(0 {vdd} {tm0} 0.1n 0.1n {tm/2-0.1n} {tm})
+* mclk strobes only while meas is high: nu + 2 strobes from tm0 (the last at tu1), then nt + 4 from
+* two strobes before tt0 to the end (idle edges would only add breakpoints to the solver's steps)
+vmclk1 mclk_a mclk_m pulse(0 {vdd} {tm0} 0.1n 0.1n {tm/2-0.1n} {tm} {nu+2})
+vmclk2 mclk_m 0 pulse(0 {vdd} {tt0-2*tm} 0.1n 0.1n {tm/2-0.1n} {tm} {nt+4})
 
 ain [clk_a rst_a cmp rdy meas_a mclk_a] [clk_d rst_d cmp_d rdy_d meas_d mclk_d] a2d
 .model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
@@ -53,9 +56,24 @@ actl [clk_d rst_d cmp_d rdy_d meas_d mclk_d] [smp_d bst_d cal_d strobe_d b3_d b2
 aout [smp_d bst_d cal_d strobe_d b3_d b2_d b1_d b0_d
 + sm8_d sm7_d sm6_d sm5_d sm4_d sm3_d sm2_d sm1_d sm0_d sl8_d sl7_d sl6_d sl5_d sl4_d sl3_d sl2_d sl1_d sl0_d
 + t4_d t3_d t2_d t1_d t0_d half_d cdone_d]
-+ [smp bst cal strobe b3 b2 b1 b0 sm8 sm7 sm6 sm5 sm4 sm3 sm2 sm1 sm0 sl8 sl7 sl6 sl5 sl4 sl3 sl2 sl1 sl0
-+ t4 t3 t2 t1 t0 half cdone] d2a
++ [smp_c bst cal strobe b3_c b2 b1 b0 sm8 sm7 sm6 sm5 sm4 sm3 sm2 sm1_c sm0_c sl8 sl7 sl6 sl5 sl4 sl3 sl2 sl1 sl0_c
++ t4_c t3 t2 t1 t0 half cdone] d2a
 .model d2a dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+* the wrapper's reset state from the first instant: d_cosim shows the Verilog's outputs only from its
+* first input change (the first strobe and clock edge at 20 ns) and its bridges start at 0, which
+* would leave both top plates, the sub string and the string output floating through the
+* operating point. The outputs whose value in the measurement phase is 1 (smp, b3, the string's
+* code 0: sm0, sm1, sl0, and trim4 of the reset code) take it from t = 0 until a quarter cycle after
+* the first clock edge (as benches/ctrl_start.inc does for the converter decks); bst follows at
+* 20 ns, so the sampler starts as a plain gate and then boosts, as in a frame.
+.param tpor = {td + tclk/4}
+vpor por 0 pwl(0 {vdd} {tpor} {vdd} {tpor+0.1n} 0)
+bpors smp 0 v = max(v(smp_c), v(por))
+bporb b3 0 v = max(v(b3_c), v(por))
+bpors0 sm0 0 v = max(v(sm0_c), v(por))
+bpors1 sm1 0 v = max(v(sm1_c), v(por))
+bporl0 sl0 0 v = max(v(sl0_c), v(por))
+bport t4 0 v = max(v(t4_c), v(por))
 
 * comparator, sampler, array and the P string
 xsamp vinp vinn topp topn vmid smp bst cal vdd 0 pl_sampler
@@ -66,10 +84,13 @@ xcomp topp topn strobe t4 t3 t2 t1 t0 half cmp cmpn rdy vdd 0 pl_comp
 btrim trimc 0 v = (v(t4)>{vdd/2} ? 16 : 0) + (v(t3)>{vdd/2} ? 8 : 0) + (v(t2)>{vdd/2} ? 4 : 0)
 + + (v(t1)>{vdd/2} ? 2 : 0) + (v(t0)>{vdd/2} ? 1 : 0)
 
-* reltol 1e-4 with steps of at most 0.3 ns: the trip points of reltol 1e-4 at 0.1 ns; reltol 1e-3 stopped
-* with 'timestep too small' on one seed in 30. At reltol 1e-4 the operating point needs more than the
-* default 100 Newton iterations on 5 seeds in 30 (doc/failures/cal-deck-runtime.md, cal-op-iterations.md)
-.options method=gear reltol=1e-4 itl1=1000
+* Trapezoidal integration at reltol 1e-4 with steps of at most 0.3 ns: the trim codes and both trip
+* points of gear (the earlier setting) on seeds 5 and 14, in 0.79 of its Newton iterations. Looser
+* truncation (xtrtol 2 or 7: ngspice lowers trtol to 1 in a deck with XSPICE A devices unless xtrtol sets
+* it) stopped with 'timestep too small' at a near-balanced decision, and reltol 1e-3 stopped too
+* (doc/failures/cal-deck-runtime.md). With the reset state from t = 0 (above), the operating point
+* converges within the default 100 Newton iterations (doc/failures/cal-op-iterations.md).
+.options method=trap reltol=1e-4
 .tran 0.1n {tt1 + 20n} 0 0.3n
 .save v(cmp) v(cdone) v(clk_a) v(rst_a) v(trimc)
 .csparam tclkv = {tclk}

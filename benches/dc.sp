@@ -52,9 +52,11 @@ actl [clk_d rst_d cmp_d rdy_d] [smp_d bst_d cal_d strobe_d b3_d b2_d b1_d b0_d
 aout [smp_d bst_d cal_d strobe_d b3_d b2_d b1_d b0_d
 + sm8_d sm7_d sm6_d sm5_d sm4_d sm3_d sm2_d sm1_d sm0_d sl8_d sl7_d sl6_d sl5_d sl4_d sl3_d sl2_d sl1_d sl0_d
 + t4_d t3_d t2_d t1_d t0_d half_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d drdy_d cdone_d]
-+ [smp bst cal strobe b3 b2 b1 b0 sm8 sm7 sm6 sm5 sm4 sm3 sm2 sm1 sm0 sl8 sl7 sl6 sl5 sl4 sl3 sl2 sl1 sl0
-+ t4 t3 t2 t1 t0 half d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy cdone] d2a
++ [smp bst cal_c strobe b3_c b2 b1 b0 sm8 sm7 sm6 sm5 sm4 sm3 sm2 sm1_c sm0_c sl8 sl7 sl6 sl5 sl4 sl3 sl2 sl1 sl0_c
++ t4_c t3 t2 t1 t0 half_c d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy cdone] d2a
 .model d2a dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+* the outputs whose reset value is 1 hold it from t = 0 (benches/ctrl_start.inc)
+.include $ROOT/benches/ctrl_start.inc
 
 * the converter
 xcore vinp vinn vrefp vrefn smp bst cal strobe b3 b2 b1 b0
@@ -68,9 +70,12 @@ bcode code 0 v = (v(d9)>{vdd/2} ? 512 : 0) + (v(d8)>{vdd/2} ? 256 : 0) + (v(d7)>
 btrim trimc 0 v = (v(t4)>{vdd/2} ? 16 : 0) + (v(t3)>{vdd/2} ? 8 : 0) + (v(t2)>{vdd/2} ? 4 : 0)
 + + (v(t1)>{vdd/2} ? 2 : 0) + (v(t0)>{vdd/2} ? 1 : 0)
 
-* reltol 1e-4 with steps of at most 0.3 ns gives the six codes and the trim code of reltol 1e-4 at 0.1 ns
-* at every corner, where reltol 1e-3 moved two codes at ff_hot (doc/solver-tolerance.md)
-.options method=gear reltol=1e-4 xtrtol=7
+* Trapezoidal integration at reltol 1e-4 with steps of at most 0.3 ns, the truncation test at ngspice's
+* trtol for decks with XSPICE devices (1): with xtrtol 7 (trtol 7), a decision near the comparator's trip
+* point, which calibration makes by design, stopped the run with 'timestep too small' (four of the six
+* runs with the array's third drawing); reltol 1e-3 moved two codes at ff_hot (doc/solver-tolerance.md,
+* doc/failures/dc-timestep-calibration-strobe-ff-wcs.md)
+.options method=trap reltol=1e-4
 .tran 0.1n {tf0 + 85*tclk} 0 0.3n
 .save v(code) v(drdy) v(cdone) v(rst_a) v(clk_a) v(trimc)
 

@@ -38,16 +38,21 @@ actl [clk_d rst_d cmp_d rdy_d] [smp_d bst_d cal_d strobe_d b3_d b2_d b1_d b0_d
 aout [smp_d bst_d cal_d strobe_d b3_d b2_d b1_d b0_d
 + sm8_d sm7_d sm6_d sm5_d sm4_d sm3_d sm2_d sm1_d sm0_d sl8_d sl7_d sl6_d sl5_d sl4_d sl3_d sl2_d sl1_d sl0_d
 + t4_d t3_d t2_d t1_d t0_d half_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d drdy_d cdone_d]
-+ [smp bst cal strobe b3 b2 b1 b0 sm8 sm7 sm6 sm5 sm4 sm3 sm2 sm1 sm0 sl8 sl7 sl6 sl5 sl4 sl3 sl2 sl1 sl0
-+ t4 t3 t2 t1 t0 half d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy cdone] d2a
++ [smp bst cal_c strobe b3_c b2 b1 b0 sm8 sm7 sm6 sm5 sm4 sm3 sm2 sm1_c sm0_c sl8 sl7 sl6 sl5 sl4 sl3 sl2 sl1 sl0_c
++ t4_c t3 t2 t1 t0 half_c d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 drdy cdone] d2a
 .model d2a dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+* the outputs whose reset value is 1 hold it from t = 0 (benches/ctrl_start.inc)
+.include $ROOT/benches/ctrl_start.inc
 
 * the converter
 xcore vinp vinn vrefp vrefn smp bst cal strobe b3 b2 b1 b0
 + sm0 sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8
 + t4 t3 t2 t1 t0 half cmp cmpn rdy vdd 0 pl_core
 
-.options method=gear reltol=1e-3 xtrtol=7
+* reltol 1e-3 (the current moved by 0.013 % against reltol 1e-4 at 0.1 ns, doc/solver-tolerance.md);
+* trapezoidal at ngspice's trtol for XSPICE decks (1): xtrtol 7 stopped the dc deck at decisions near
+* the trip point (doc/failures/dc-timestep-calibration-strobe-ff-wcs.md)
+.options method=trap reltol=1e-3
 .tran 0.1n {tf0 + 127*tclk}
 .save i(vvdd) i(vrefp) v(cdone) v(clk_a) v(rst_a)
 .csparam tclkv = {tclk}

@@ -106,18 +106,19 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results
      - Cp from the array alone misses the comparator's and the sampler's loads
      - serious
      - Cp from a charge run on pl_core with the extracted array
-     - bench ``cp`` (rows ``core_cp``, ``core_fullscale``) gives Cp and the array's share: Cp 82.7 fF (tt) to 88.3 fF (ff_hot) on the larger side against 80 fF, of which the array's wiring is 55 fF (topp) and 39 fF (topn); gain error 5.6 to 7.0 %, full scale +-0.934 V (ff_hot) to +-0.947 V (ss_cold): rows ``core_cp`` and ``core_fullscale`` missed, open in ``signoff/pending`` (``doc/failures/top-plate-parasitic-over-budget.md``).
-       The model's weights and C_s come from ``benches/model/array.sp``, a charge run on pl_core with
-       the extracted array, the sampler in hold and the comparator in reset, at the bench's corner
-       (sum of weights 0.938 to 0.950); row ``model_agrees`` at +-0.90 V: met, at most 1 LSB; the
+     - bench ``cp`` (rows ``core_cp``, ``core_fullscale``) gives Cp and the array's share: in the sign-off run Cp 82.7 fF (tt) to 88.3 fF (ff_hot) on the larger side against 80 fF, of which the array's wiring is 55 fF (topp) and 39 fF (topn); gain error 5.6 to 7.0 %, full scale +-0.934 V (ff_hot) to +-0.947 V (ss_cold): rows missed. The array's third drawing (two buses a side, none beside the dummies; screens only over the tracks; the buses out on TopMetal2) gives 67.3, 66.4 and 76.3 fF (tt, ss_cold, ff_hot), the array's share 33.7 / 27.1 fF, full scale +-0.947 to +-0.957 V: rows ``core_cp`` and ``core_fullscale`` met (``doc/failures/top-plate-parasitic-over-budget.md``, which names its runs).
+       The model's array comes from ``benches/model/array.sp``, held charge runs on pl_core with
+       the extracted array, the sampler in hold and the comparator in reset, at the bench's corner:
+       each side's bit charges, string step and top-plate charge against its voltage, solved a side
+       (``doc/failures/model-cp-definition.md``); row ``model_agrees`` at +-0.90 V: met, at most 1 LSB; the
        model's gain error 5.55 to 6.85 % beside the transistors' 5.55 to 6.83 %
    * - L3
      - the unit map cancels gradients but not the neighbour coupling that the extraction adds
      - serious
-     - single-sided columns with a bus in every other gap, each bit with the same neighbour mix
-       (``layout/pl_cdac.py`` prints it)
-     - the extraction's cross couplings C(topp, bn_k) and C(topn, bp_k): 58.7, 29.3, 14.7, 7.3 and 7.3 aF for bits 3 to 0 and Cx, the same on both sides and at every corner, in proportion to the weights (README, Layout of pl_cdac); row
-       ``dnl511_array`` of ``signoff/pl_cdac.toml`` and rows ``dnl_*`` on the extraction: ``dnl511_array`` -0.0029 to -0.0020 LSB against +-0.2 (SIGNOFF PASS), ``dnl_511`` -0.010 to 0.008 LSB, ``dnl_255`` at most 0.007, ``dnl_63`` 0.031 to 0.075 LSB against +-0.7; mismatch sigma of the 511/512 step 0.277 LSB over the 30 seeds, 0.256 over 300 (``doc/mismatch.md``)
+     - single-sided columns, each bus between two columns of its own side; in the third drawing both halves of each step hold as many units of each column and row kind, and each column's tracks are counted from its bus side
+       (``layout/pl_cdac.py`` prints the mix)
+     - in the sign-off run (first drawing): ``dnl511_array`` -0.0029 to -0.0020 LSB against +-0.2 (SIGNOFF PASS), ``dnl_511`` -0.010 to 0.008 LSB, ``dnl_255`` at most 0.007, ``dnl_63`` 0.031 to 0.075 LSB against +-0.7; mismatch sigma of the 511/512 step 0.277 LSB over the 30 seeds, 0.256 over 300 (``doc/mismatch.md``).
+       Third drawing (runs named in ``doc/failures/top-plate-parasitic-over-budget.md``): the cross couplings C(topp, bn_k) and C(topn, bp_k) balance at the three steps (README, Layout of pl_cdac); ``dnl511_array`` -0.00029 to -0.00026 LSB (SIGNOFF PASS); at tt the array alone -0.0003, -0.0001, +0.0005 LSB at 511/512, 255/256, 63/64; over the three corners ``dnl_511`` -0.008 to 0.009, ``dnl_255`` -0.008 to -0.004, ``dnl_63`` -0.007 to 0.030 LSB; sigma of the 511/512 step 0.277 LSB over the 30 seeds
    * - L4
      - the model's block runs broke the run-time budget
      - moderate

@@ -17,23 +17,23 @@ set_input_transition 0.5 [get_ports clk]
 # ---------------------------------------------------------------- strobe (clk & sen, the comparator's clock)
 # strobe leaves as a gated copy of clk; sen changes while clk is low (the gate's inferred clock gating
 # check holds it there). rdy's waveform below counts from clk at the port, so strobe's own delay from
-# clk is held between two bounds, each a constraint of its own (the gate hangs on a leaf of clk's tree):
+# clk is bounded, as a constraint of its own (the gate hangs on a leaf of clk's tree):
 set strobe_allow 1.5
-set strobe_least 0.3
 set_max_delay $strobe_allow -from [get_ports clk] -to [get_ports strobe]
-set_min_delay $strobe_least -from [get_ports clk] -to [get_ports strobe]
 
-# ---------------------------------------------------------------- rdy (the comparator's ready: the SAR register's clock)
-# rclk[k] = rdy & clk & win[k] clocks bit k. rdy rises within 5 ns of strobe's rise, so at most
-# 5 + strobe_allow after clk's rise, and only in clk's high phase; it falls after strobe falls (the
-# comparator resets), so no earlier than strobe_least after clk's fall. The waveform holds those bounds:
-# the latest rise (paths from the SAR register into clk's registers and to the array; cmp against it)
-# and the earliest fall (the vote register samples rdy at clk's fall, as the comparator resets).
+# ---------------------------------------------------------------- rdy (the comparator's ready: the SAR register's and the votes' clock)
+# rclk[k] = rdy & clk & win[k] clocks bit k of the SAR register, vclk = rdy & clk & vwin the calibration's
+# vote counter. rdy rises within 5 ns of strobe's rise, so at most 5 + strobe_allow after clk's rise, and
+# only in clk's high phase; it falls after strobe falls (the comparator resets), so after clk's fall. The
+# waveform holds the latest rise (paths from the SAR register and the vote counter into clk's registers
+# and to the array; cmp against it) and falls at clk's fall: the gates' clk term ends every rclk and vclk
+# pulse there whatever rdy does, so no register samples rdy's fall.
 set rdy_rise [expr {5.0 + $strobe_allow}]
-create_clock -name rdy -period $period -waveform [list $rdy_rise [expr {$half + $strobe_least}]] [get_ports rdy]
+create_clock -name rdy -period $period -waveform [list $rdy_rise $half] [get_ports rdy]
 
-# rdy rises while clk is already high, so each rising edge of rclk is rdy's: clk is stopped on the gates
-# between rdy and the SAR register (the cells that lie both after the port rdy and before an rclk net).
+# rdy rises while clk is already high, so each rising edge of rclk and vclk is rdy's: clk is stopped on the
+# gates between rdy and those registers (the cells that lie both after the port rdy and before an rclk net
+# or vclk).
 proc pl_comb_cells {nets dir} {
     # cells reached from nets through combinational cells, registers excluded; dir is "fwd" or "back"
     set regs [all_registers -cells]
@@ -61,32 +61,42 @@ proc pl_comb_cells {nets dir} {
     }
     return $seen
 }
-set rclk_nets    [pl_bus nets rclk 10]
-set rclk_drivers [get_pins -of_objects $rclk_nets -filter "direction==output"]
+set rdy_clk_nets [concat [pl_bus nets rclk 10] [get_nets vclk]]
+set rdy_drivers  [get_pins -of_objects $rdy_clk_nets -filter "direction==output"]
 set after_rdy    [pl_comb_cells [get_nets rdy] fwd]
-set before_sar   [pl_comb_cells $rclk_nets back]
+set before_clks  [pl_comb_cells $rdy_clk_nets back]
 set rdy_gates {}
-dict for {name cell} $before_sar { if {[dict exists $after_rdy $name]} { lappend rdy_gates $cell } }
-if {[llength $rclk_drivers] != 10 || [llength $rdy_gates] < 10} {
-    error "pl_ctrl.sdc: expected 10 rclk nets behind rdy, found [llength $rclk_drivers] drivers and [llength $rdy_gates] gates"
+dict for {name cell} $before_clks { if {[dict exists $after_rdy $name]} { lappend rdy_gates $cell } }
+if {[llength $rdy_drivers] != 11 || [llength $rdy_gates] < 11} {
+    error "pl_ctrl.sdc: expected the 10 rclk nets and vclk behind rdy, found [llength $rdy_drivers] drivers and [llength $rdy_gates] gates"
 }
 set_sense -type clock -stop_propagation -clocks [get_clocks clk] \
     [get_pins -of_objects $rdy_gates -filter "direction==input"]
-# The gates' inferred clock gating checks then hold win (from clk) against rdy's latest rise. Either order
-# of win and an early rdy works: a window that opens after rdy has risen still gives rclk a rising edge
-# while cmp is valid, and a bit already taken ignores a late pulse of its closing window.
+# The gates' inferred clock gating checks then hold win and vwin (from clk) against rdy's latest rise.
+# Either order of a window and an early rdy works: a window that opens after rdy has risen still gives
+# rclk or vclk a rising edge while cmp is valid, and a bit already taken ignores a late pulse of its
+# closing window; vwin opens and closes at the rising edges around calibration's strobe cycles, while rdy
+# is low (no strobe in a step's settle cycle, and the comparator reset since the strobe before).
 # The flow carries this SDC from step to step with the pins by name: keep these cells (in OpenROAD)
 if {[info commands set_dont_touch] ne ""} {
     set_dont_touch $rdy_gates
 }
 
-# cmp is valid before rdy rises (the comparator's lead is at least 0.05 ns) and held through the
-# comparator's reset until the next decision, which comes after the next rise of clk
-set_input_delay -clock rdy -max 0.0 [get_ports cmp]
+# cmp is valid cmp_lead before rdy rises (the comparator's lead is at least 0.05 ns): the register that
+# rdy's edge clocks sees it that long before the edge, so it arrives a period after the edge before, less
+# the lead. It is held through the comparator's reset until the next decision, which comes after the
+# next rise of clk.
+set cmp_lead 0.05
+set_input_delay -clock rdy -max [expr {$period - $cmp_lead}] [get_ports cmp]
 set_input_delay -clock rdy -min [expr {$period - $rdy_rise}] [get_ports cmp]
 
-# The frame clear (fclr, from clk) sets the SAR register in c0 and releases it at the edge that starts
-# c1; the first rclk comes in c4, three cycles later, and the last one came in c13 of the frame before.
+# The asynchronous clears of the rdy domain come from clk's registers, each released three cycles or more
+# before its register's next clock. The frame clear (fclr) sets the SAR register in c0 and releases it at
+# the edge that starts c1; the first rclk comes in c4, three cycles later, and the last one came in c13
+# of the frame before. The reset (arst_n, from the synchroniser) clears the vote counter and is released
+# at the edge that starts cycle 0 of calibration; the first vclk comes in cycle 3, with the first strobe.
+# (The step number that the vote counter compares changes at the edge that ends a step, a settle cycle
+# before the next vclk; its paths are timed from clk to rdy's latest rise, as win's are.)
 set sar_clear [all_registers -clock rdy -async_pins]
 set_multicycle_path -setup 4 -from [get_clocks clk] -to $sar_clear
 set_multicycle_path -hold 3 -from [get_clocks clk] -to $sar_clear

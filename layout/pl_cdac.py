@@ -9,23 +9,26 @@ import klayout.db as db  # noqa: E402
 sys.modules["pya"] = db  # the kit's PCells import pya
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
-# Core map (rows top to bottom). Columns are single-sided, P N N P P N N P, so that each top-plate bus
-# runs between units of its own side only (P buses in gaps 0, 4, 8, N buses in gaps 2 and 6; the
-# interleaved map needed a bus in every gap beside the other side's plates: doc/failures notes it).
-# Each bit of each side is point-symmetric about the centre (P0 with Px, N0 with Nx, next to the
-# centre); every bit's units have 1.5 same-side up/down neighbours on average, and every unit has its
-# own bus on one side and an other-side unit on the other; the x^2, y^2, xy moments cancel at the
-# 511/512, 255/256 and 63/64 steps (neighbour_mix prints it).
-MAP = ["P3 N1 N3 P2 P0 N3 N2 P3",
-       "P2 N3 N2 P3 P3 Nx N3 P1",
-       "P1 N3 N0 P3 P3 N2 N3 P2",
-       "P3 N2 N3 Px P2 N3 N1 P3"]
+# Core map (rows top to bottom). Columns are single-sided, P P N N N N P P, so that each top-plate bus
+# runs between units of its own side only: two buses a side, P in column gaps 1 and 7, N in 3 and 5,
+# none beside the grounded dummies (P N N P P N N P had three P buses, two of them along the dummy
+# columns: doc/failures/top-plate-parasitic-over-budget.md). Each bit of each side is point-symmetric
+# about the centre (P0 with Px, N0 with Nx). A side's columns are of two kinds, outer (P beside the
+# dummies, N beside P) and inner (P beside N, N beside N), and so are its rows (outer: beside the
+# dummy rows); at the 511/512, 255/256 and 63/64 steps both halves hold as many units of each kind,
+# so a neighbour coupling of any kind scales with the weights, and the x^2 and y^2 moments cancel
+# (xy at 511/512, and at 255/256 on the N side; neighbour_mix prints the mix).
+MAP = ["P3 P1 N3 N1 N2 N3 P2 P3",
+       "P2 P3 N2 N3 N3 N0 P3 P0",
+       "Px P3 Nx N3 N3 N2 P3 P2",
+       "P3 P2 N3 N2 N1 N3 P1 P3"]
 NET = {"P3": "bp3", "P2": "bp2", "P1": "bp1", "P0": "bp0", "Px": "xp",
        "N3": "bn3", "N2": "bn2", "N1": "bn1", "N0": "bn0", "Nx": "xn"}
 PITCH = 12.0        # 7.3 um MIM + room for a TopMetal1 bus (1.64) 2.03 um from each top plate (TM1.b 1.64)
-BUSES = {0: "P", 2: "N", 4: "P", 6: "N", 8: "P"}   # column gap: side of its top-plate bus
+BUSES = {1: "P", 3: "N", 5: "N", 7: "P"}   # column gap: side of its top-plate bus
 COLS, ROWS = 10, 6  # the core and its dummy ring
 BUS = 1.64          # top-plate bus width (TM1.a)
+SCREEN, SPINE = 0.8, 0.2  # Metal4 strip over a 0.4 um track (0.2 um each side); the spine that grounds it
 COLLECT = ["xp", "bp3", "bp2", "bp1", "bp0", "bn0", "bn1", "bn2", "bn3", "xn"]  # M2 lines, north to south
 Y_COLLECT, COLLECT_PITCH = -5.0, 0.8
 Y_ROW = -23.0       # driver row: y = 0 is the NMOS active top
@@ -100,6 +103,19 @@ def gap_x(j):
     return PITCH * j + 7.3 + (PITCH - 7.3) / 2
 
 
+def bus_left(col):
+    """Whether column col's top-plate bus runs in the gap on its left."""
+    side = MAP[0].split()[col - 1][0]
+    return BUSES.get(col - 1) == side
+
+
+def track_x(col, row):
+    """Four bottom-plate tracks a column, one a row, counted from the column's bus side (the top row's
+    nearest the bus), so that a track sits alike against its bus in every column."""
+    x = PITCH * col
+    return x + 0.7 + 2.0 * (row - 1) if bus_left(col) else x + 6.6 - 2.0 * (row - 1)
+
+
 def unit(col, row, name):
     """One core unit: the cmim, a 2 um TopMetal1 stub to its side's bus, and its bottom-plate stack
     (2 x 2 Via4, 2 x 2 Via3) onto its own Metal3 track; every unit is drawn alike."""
@@ -112,7 +128,7 @@ def unit(col, row, name):
         box("TM1", x + 6.5, y + 2.65, g, y + 4.65)
     else:
         box("TM1", g, y + 2.65, x + 0.8, y + 4.65)
-    track = x + 0.7 + 2.0 * (row - 1)    # four tracks a column, one for each row
+    track = track_x(col, row)
     yv = y + 1.0
     box("M4", track - 0.4, yv - 0.4, track + 0.4, yv + 0.4)
     vias("Via4", track - 0.4, yv - 0.4, track + 0.4, yv + 0.4, margin=0.1)
@@ -166,36 +182,46 @@ def array():
         box("M4", g - 2.2, y_n - 2.2, g + 2.2, y_n - 0.9)
         for x in (g - 1.9, g + 1.9):
             vias("Via4", x - 0.25, y_n - 2.2, x + 0.25, y_n - 0.9)
-    # Metal4 screens over the tracks in every row gap (vss), cut at each bus gap and joined there by
-    # Metal3 under the bus; the west end lands on the vss frame
-    for row in range(ROWS - 1):
-        y = PITCH * (ROWS - 2 - row) + 7.9                  # top of the lower row's plates
+    # Metal4 screens (vss) over the tracks where they cross a row gap: one strip a track, SCREEN wide,
+    # on a spine along the gap's middle, which ends on the vss frame at both sides and is cut at each bus
+    # gap (joined there by Metal3 under the bus). A gap takes the tracks of the core rows above it.
+    for gap in range(1, ROWS - 1):
+        y = PITCH * (ROWS - 2 - gap) + 7.9                  # top of the lower row's bottom plates
+        y2, ym = y + PITCH - 8.5, y + (PITCH - 8.5) / 2      # bottom of the upper row's; the middle
+        for col in range(1, COLS - 1):
+            for row in range(1, gap + 1):
+                t = track_x(col, row)
+                box("M4", t - SCREEN / 2, y - 0.3, t + SCREEN / 2, y2 + 0.3)
         edges = [x_w + 0.2] + [e for g in cuts for e in (g - 1.2, g + 1.2)] + [x_e - 0.2]
         for x1, x2 in zip(edges[0::2], edges[1::2]):
-            box("M4", x1, y - 0.3, x2, y + PITCH - 8.5 + 0.3)
-        ym = y + (PITCH - 8.5) / 2
+            box("M4", x1, ym - SPINE / 2, x2, ym + SPINE / 2)
         for g in cuts:
             box("M3", g - 1.6, ym - 0.3, g + 1.6, ym + 0.3)
             for x in (g - 1.4, g + 1.4):
                 box("Via3", x - 0.095, ym - 0.095, x + 0.095, ym + 0.095)
-        vias("Via4", x_w + 0.3, y - 0.2, x_w + 2.8, y + PITCH - 8.5 + 0.2)
-        vias("Via4", x_e - 2.8, y - 0.2, x_e - 0.3, y + PITCH - 8.5 + 0.2)
-    # top-plate buses along the core: P (topp) north to a TopMetal1 trunk, N (topn) up to a TopMetal2
-    # trunk through a TopVia2 each
+        for x1 in (x_w + 0.2, x_e - 3.0):
+            box("M4", x1, y - 0.3, x1 + 2.8, y2 + 0.3)
+            vias("Via4", x1 + 0.1, y - 0.2, x1 + 2.7, y2 + 0.2)
+    # top-plate buses along the core, each up to a TopVia2 beside the top core row's plates, then on
+    # TopMetal2 over the dummy row and the frame (a TopMetal1 bus there ran 2 um from the dummies' top
+    # plates): N (topn) onto a TopMetal2 trunk, P (topp) down a TopVia2 again onto a TopMetal1 trunk
     y_tv2, y_trunk = y_n + 1.6, y_n + 5.5
-    y_bus = PITCH - 0.6 - 1.5                               # 1.5 um below the lowest core rims
+    y_bus = PITCH + 2.65                                    # the lowest core row's stubs
+    yv = PITCH * (ROWS - 2) + 5.5                           # the first TopVia2s
     for j, side in BUSES.items():
         g = gap_x(j)
+        box("TM1", g - BUS / 2, y_bus, g + BUS / 2, yv)
+        box("TM1", g - 0.95, yv - 0.95, g + 0.95, yv + 0.95)
+        box("TV2", g - 0.45, yv - 0.45, g + 0.45, yv + 0.45)
         if side == "P":
-            box("TM1", g - BUS / 2, y_bus, g + BUS / 2, y_trunk)
+            box("TM2", g - 1.0, yv - 0.95, g + 1.0, y_trunk + 1.9)
+            box("TV2", g - 0.45, y_trunk + 0.5, g + 0.45, y_trunk + 1.4)
         else:
-            box("TM1", g - BUS / 2, y_bus, g + BUS / 2, y_tv2 - 0.5)
-            box("TM1", g - 0.95, y_tv2 - 0.5, g + 0.95, y_tv2 + 1.4)
-            box("TV2", g - 0.45, y_tv2, g + 0.45, y_tv2 + 0.9)
+            box("TM2", g - 1.0, yv - 0.95, g + 1.0, y_tv2)
     ps, ns = [gap_x(j) for j, v in BUSES.items() if v == "P"], [gap_x(j) for j, v in BUSES.items() if v == "N"]
-    box("TM1", min(ps) - BUS / 2, y_trunk, max(ps) + BUS / 2, y_trunk + BUS)
+    box("TM1", min(ps) - 0.95, y_trunk, max(ps) + 0.95, y_trunk + 1.9)
     box("TM2", min(ns) - 1.15, y_tv2 - 0.7, max(ns) + 1.15, y_tv2 + 1.6)
-    label("TM1", "topp", gap_x(4), y_trunk + BUS / 2)
+    label("TM1", "topp", gap_x(4), y_trunk + 0.95)
     label("TM2", "topn", gap_x(4), y_tv2 + 0.45)
     # collector lines: one Metal2 line a bottom-plate net, under nothing but the array's vss Metal5
     for k, net in enumerate(COLLECT):
@@ -359,7 +385,7 @@ def driver_row():
 def neighbour_mix():
     """Each bit's neighbours (same side, other side, dummy), up/down and left/right, with the x^2 and
     y^2 moments of each bit about the centre. The up/down ones couple top plate to rim across the row
-    gap; left/right ones are screened by the buses, but counted as well."""
+    gap, and so do left/right ones across a gap without a bus (across a bus gap the bus screens them)."""
     cell = {(r, c): MAP[r].split()[c] for r in range(4) for c in range(8)}
     print("bit  units  up/down same other dummy  left/right same other dummy  sum x^2  sum y^2")
     for bit in "3210x":

@@ -34,10 +34,11 @@ module pl_ctrl (
     // strobes and a majority vote (8 or more ones keep the bit). half lowers the trip point by half a
     // step, so the search rounds. Then cal_done rises and frame 0 starts.
     // cc counts cycles from the release; step s (trim bit 4-s) occupies cc = 2+16s .. 17+16s:
-    // one settle cycle, then 15 strobe cycles. The vote of step s is read at the edge that ends it.
+    // one settle cycle, then 15 strobe cycles. The vote of step s is read at the edge that ends it,
+    // half a cycle or more after the last ready of its strobes (see the votes below).
     localparam int CAL_LAST = 2 + 5 * 16;   // 82: the edge that decides trim bit 0; +1 cycle after
     logic [6:0] cc;
-    logic [3:0] ones;       // votes for "comparator says inp > inn" in this step
+    logic [3:0] votes;      // this step's votes for "comparator says inp > inn", 0..15 (from the rdy domain)
     logic [2:0] step;       // 0..4 while searching
     logic       searching;
 
@@ -54,7 +55,7 @@ module pl_ctrl (
             cc <= cc + 7'd1;
             if (searching && cc >= 7'd17 && ((cc - 7'd17) % 16) == 0) begin
                 // end of step `step`: decide trim bit 4-step, set the next trial bit
-                if (ones < 4'd8) trim[3'd4 - step] <= 1'b0;
+                if (votes < 4'd8) trim[3'd4 - step] <= 1'b0;
                 if (step != 3'd4) trim[3'd3 - step] <= 1'b1;
                 step <= step + 3'd1;
                 if (step == 3'd4) searching <= 1'b0;
@@ -90,11 +91,14 @@ module pl_ctrl (
 
     // one-hot decision windows: win[k] is high through the cycle of bit k (c4 for bit 9 .. c13 for bit 0)
     logic [9:0] win;
+    // the vote window: high through the strobe cycles of calibration (cc = 3+16s .. 17+16s)
+    logic       vwin;
     // frame clear: high through c0, and before the first frame; clears the SAR word to the sampling state
     logic       fclr;
     always_ff @(posedge clk or negedge arst_n) begin
         if (!arst_n) begin
             win   <= '0;
+            vwin  <= 1'b0;
             fclr  <= 1'b1;
             smp   <= 1'b0;
             bst   <= 1'b0;
@@ -110,6 +114,7 @@ module pl_ctrl (
             // release, so the cal switch first brings the top plates near vmid as a plain gate
             bst  <= (nfr && (nfc == 4'd1 || nfc == 4'd2)) || (!cal_done && !cal_end);
             for (int k = 0; k < 10; k++) win[k] <= nfr && nfc == 4'(13 - k);
+            vwin <= !cal_done && !cal_end && cal_strobe_cycle(cc + 7'd1);
         end
     end
 
@@ -130,13 +135,32 @@ module pl_ctrl (
     end
     assign strobe = clk & sen;
 
-    // votes: a decided strobe (rdy high at its falling edge) with cmp high counts one
-    always_ff @(negedge clk or negedge arst_n) begin
-        if (!arst_n) ones <= '0;
-        else if (cal_done) ones <= '0;
-        else if (cc >= 7'd2 && ((cc - 7'd2) % 16) == 0) ones <= '0;   // a step's settle cycle
-        else if (sen && rdy && cmp) ones <= ones + 4'd1;
+    // ---------------------------------------------------------------- calibration votes (rdy domain)
+    // A vote is a calibration strobe whose ready rises in its high phase with cmp high. vclk is rdy gated
+    // like the SAR register's rclk, to the high phases of the calibration strobes (vwin); its rising edge
+    // counts cmp, which is valid before rdy rises (the comparator gives one rising edge of rdy a strobe).
+    // The strobe's fall, which resets the comparator and drops rdy, plays no part. No clk edge clears the
+    // count: ones holds the votes of step vstep, and the first ready of a new step (step, from the clk
+    // domain, changed a settle cycle before) restarts it. The edge that ends a step, half a cycle or more
+    // after its last ready, reads ones if it belongs to this step, and no votes if no ready came in the
+    // step. The counter's flip-flops are clocked only by calibration's readies, at most 75 (clearing or
+    // subtracting a count at each step's end would keep four more flip-flops on clk in every cycle).
+    logic       vclk;
+    logic [3:0] ones;       // votes counted in step vstep, 0..15 (a step has 15 strobes)
+    logic [2:0] vstep;      // the step of the last ready counted
+    assign vclk = rdy & clk & vwin;
+    always_ff @(posedge vclk or negedge arst_n) begin
+        if (!arst_n) begin
+            ones  <= '0;
+            vstep <= '0;
+        end else if (vstep != step) begin
+            ones  <= {3'b000, cmp};
+            vstep <= step;
+        end else if (cmp) begin
+            ones  <= ones + 4'd1;
+        end
     end
+    assign votes = (vstep == step) ? ones : 4'd0;
 
     // ---------------------------------------------------------------- SAR register (rdy domain)
     // In the high phase of bit k's window the first rising edge of rdy stores cmp in d[k] and makes

@@ -21,43 +21,50 @@ module pl_model (
     localparam real T_CONV  = 360.0;         // the droop's reference time, ns
     localparam real T_LIN   = 1.0;           // input updates this recent (ns) define the slope
     localparam real T_RDY   = 0.2;           // cmp to rdy, ns
-    localparam real T_RST   = 0.1;           // strobe fall to rdy fall (comparator reset), ns: after
-                                             // the falling clock edge that samples rdy for the votes
+    localparam real T_RST   = 0.1;           // strobe fall to rdy fall (comparator reset), ns
     localparam logic [4:0] TRIM16 = 5'b10000;
 
     // ---------------------------------------------------------------- parameters
-    real vref_a, wx, cs_f, temp_k, a1, tau0, tau2, droop, tau_s, vt16, kh, sn, tdec;
-    real w [0:3];
+    localparam int  N_QT    = 19;            // the top-plate charge table: v = V_QT0 + DV_QT i
+    localparam real V_QT0   = 0.05;          // V
+    localparam real DV_QT   = 0.05;          // V
+    real vref_a, cx_p, cx_n, cs_f, temp_k, a1, tau0, tau2, droop, tau_s, vt16, kh, sn, tdec;
+    real cb_p [0:3];
+    real cb_n [0:3];
+    real qt_p [0:N_QT-1];
+    real qt_n [0:N_QT-1];
     real kt [0:4];
     real tap_p [0:63];
     real tap_n [0:63];
     bit  loaded = 0;
     integer seed = 1;           // the Gaussian draws' seed (+seed=N)
+    real t_rst = T_RST;         // the comparator's reset delay (+t_rst=NS; 0: rdy falls with strobe)
 
     // string state
     int  str_code = 0;               // the code now selected
     real xs_p, xs_n, t_str = 0.0;    // the outputs at the last change, and its time (ns)
 
     // required entries: one bit each, set when read
-    bit [12:0] got_s;     // the 13 scalars in the order of scalar_key()
-    bit [3:0]  got_w;
+    bit [13:0] got_s;     // the 14 scalars in the order of scalar_key()
+    bit [3:0]  got_cp, got_cn;
+    bit [N_QT-1:0] got_qp, got_qn;
     bit [4:0]  got_kt;
     bit [63:0] got_tp, got_tn;
 
     function automatic int scalar_key(input string k);
-        string names [0:12];
-        names = '{"vref_a", "wx", "cs_f", "temp_k", "a1", "tau0", "tau2", "droop", "tau_s", "vt16",
-                  "kh", "sn", "tdec"};
-        for (int i = 0; i < 13; i++) if (k == names[i]) return i;
+        string names [0:13];
+        names = '{"vref_a", "cx_p", "cx_n", "cs_f", "temp_k", "a1", "tau0", "tau2", "droop", "tau_s",
+                  "vt16", "kh", "sn", "tdec"};
+        for (int i = 0; i < 14; i++) if (k == names[i]) return i;
         return -1;
     endfunction
 
     task automatic set_scalar(input int i, input real v);
         case (i)
-            0: vref_a = v;  1: wx = v;     2: cs_f = v;   3: temp_k = v;
-            4: a1 = v;      5: tau0 = v;   6: tau2 = v;   7: droop = v;
-            8: tau_s = v;   9: vt16 = v;   10: kh = v;    11: sn = v;
-            12: tdec = v;
+            0: vref_a = v;  1: cx_p = v;   2: cx_n = v;   3: cs_f = v;
+            4: temp_k = v;  5: a1 = v;     6: tau0 = v;   7: tau2 = v;
+            8: droop = v;   9: tau_s = v;  10: vt16 = v;  11: kh = v;
+            12: sn = v;     13: tdec = v;
         endcase
     endtask
 
@@ -68,6 +75,8 @@ module pl_model (
         bit dup;
         if (!$value$plusargs("par=%s", path)) $fatal(1, "pl_model: no parameter file (+par=PATH)");
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
+        if (!$value$plusargs("t_rst=%f", t_rst)) t_rst = T_RST;
+        if (t_rst < 0.0) $fatal(1, "pl_model: +t_rst=%f, a delay of 0 or more needed", t_rst);
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "pl_model: cannot read %s", path);
         lineno = 0;
@@ -86,9 +95,15 @@ module pl_model (
             if (si >= 0) begin
                 if (idx != 0) $fatal(1, "pl_model: %s line %0d: %s takes index 0", path, lineno, key);
                 dup = got_s[si]; got_s[si] = 1; set_scalar(si, val);
-            end else if (key == "w") begin
-                if (idx < 0 || idx > 3) $fatal(1, "pl_model: %s line %0d: w index 0..3", path, lineno);
-                dup = got_w[idx]; got_w[idx] = 1; w[idx] = val;
+            end else if (key == "cb_p" || key == "cb_n") begin
+                if (idx < 0 || idx > 3) $fatal(1, "pl_model: %s line %0d: cb index 0..3", path, lineno);
+                if (key == "cb_p") begin dup = got_cp[idx]; got_cp[idx] = 1; cb_p[idx] = val; end
+                else               begin dup = got_cn[idx]; got_cn[idx] = 1; cb_n[idx] = val; end
+            end else if (key == "qt_p" || key == "qt_n") begin
+                if (idx < 0 || idx >= N_QT)
+                    $fatal(1, "pl_model: %s line %0d: qt index 0..%0d", path, lineno, N_QT - 1);
+                if (key == "qt_p") begin dup = got_qp[idx]; got_qp[idx] = 1; qt_p[idx] = val; end
+                else               begin dup = got_qn[idx]; got_qn[idx] = 1; qt_n[idx] = val; end
             end else if (key == "kt") begin
                 if (idx < 0 || idx > 4) $fatal(1, "pl_model: %s line %0d: kt index 0..4", path, lineno);
                 dup = got_kt[idx]; got_kt[idx] = 1; kt[idx] = val;
@@ -101,11 +116,14 @@ module pl_model (
             if (dup) $fatal(1, "pl_model: %s line %0d: %s given twice", path, lineno, what);
         end
         $fclose(fd);
-        if (!(&got_s && &got_w && &got_kt && &got_tp && &got_tn))
-            $fatal(1, "pl_model: %s lacks entries (scalars %b, w %b, kt %b, tap_p %h, tap_n %h)",
-                   path, got_s, got_w, got_kt, got_tp, got_tn);
+        if (!(&got_s && &got_cp && &got_cn && &got_qp && &got_qn && &got_kt && &got_tp && &got_tn))
+            $fatal(1, "pl_model: %s lacks entries (scalars %b, cb_p %b, cb_n %b, qt_p %h, qt_n %h, kt %b, tap_p %h, tap_n %h)",
+                   path, got_s, got_cp, got_cn, got_qp, got_qn, got_kt, got_tp, got_tn);
         if (cs_f <= 0.0 || temp_k < 0.0 || tau_s < 0.0 || tdec < 0.0 || sn < 0.0)
             $fatal(1, "pl_model: %s: cs_f > 0, temp_k, tau_s, tdec, sn >= 0 needed", path);
+        for (int i = 0; i + 1 < N_QT; i++)
+            if (qt_p[i + 1] <= qt_p[i] || qt_n[i + 1] <= qt_n[i])
+                $fatal(1, "pl_model: %s: qt_p and qt_n must rise with the voltage (index %0d)", path, i + 1);
         // the strings start settled on the code the controller shows now
         str_code = decode(sm, sl);
         if (str_code < 0) str_code = 0;
@@ -133,6 +151,7 @@ module pl_model (
 
     // ---------------------------------------------------------------- sampler
     real vs0 = 0.0;          // held differential sample
+    real vcm_smp = 0.5;      // the inputs' common mode at the sampling instant
     real t_smp = 0.0;        // the sampling instant, ns
     real vd_smp = 0.0, dvdt_smp = 0.0;   // the input and its slope (V/s) at the instant
     always @(negedge smp) if (loaded) begin
@@ -149,6 +168,7 @@ module pl_model (
         // vs = (1 + a1) vd - (tau0 + tau2 vd^2) dvd/dt + n_s, n_s of variance 2 k T / C_s
         vs0 = (1.0 + a1) * vd_smp - (tau0 + tau2 * vd_smp * vd_smp) * dvdt_smp;
         if (temp_k > 0.0) vs0 += $sqrt(2.0 * KB * temp_k / cs_f) * gauss();
+        vcm_smp = 0.5 * (vinp + vinn);
         t_smp = now;
     end
 
@@ -199,16 +219,56 @@ module pl_model (
     end
 
     // ---------------------------------------------------------------- array
-    // topp - topn = vs - 2 sum_k w_k (b_k - s_k) VREF' + wx [(x_P - tap_p(0)) - (x_N - tap_n(0))],
-    // s = 1000 the sampling state; 0 while cal holds both top plates on vmid
+    // A side's top plate keeps its charge from the sampling instant (s = 1000, string code 0):
+    //   F_p(topp) = F_p(vcm + vs/2) - VREF' sum_k cb_p[k] (b_k - s_k) + cx_p (x_P - tap_p(0))
+    //   F_n(topn) = F_n(vcm - vs/2) + VREF' sum_k cb_n[k] (b_k - s_k) + cx_n (x_N - tap_n(0))
+    // F: the plate's charge against its voltage with every bottom plate held, piecewise linear through
+    // qt at v_i = V_QT0 + DV_QT i, the end segments beyond the table. While tracking, the plates are on
+    // the inputs; while cal holds them on vmid, topp - topn = 0.
+    localparam logic [3:0] S_SMP = 4'b1000;
+
+    function automatic real qt(input bit n, input int i);
+        return n ? qt_n[i] : qt_p[i];
+    endfunction
+
+    // F(v): the segment that holds v
+    function automatic real f_top(input bit n, input real v);
+        int i;
+        i = $rtoi($floor((v - V_QT0) / DV_QT));
+        if (i < 0) i = 0;
+        if (i > N_QT - 2) i = N_QT - 2;
+        return qt(n, i) + (qt(n, i + 1) - qt(n, i)) * (v - (V_QT0 + DV_QT * i)) / DV_QT;
+    endfunction
+
+    // F^-1(q): F rises with v, so the segment is the last whose start lies at or below q
+    function automatic real f_inv(input bit n, input real q);
+        int i;
+        i = 0;
+        while (i < N_QT - 2 && q >= qt(n, i + 1)) i++;
+        return V_QT0 + DV_QT * i + DV_QT * (q - qt(n, i)) / (qt(n, i + 1) - qt(n, i));
+    endfunction
+
+    // sum_k cb[k] (b_k - s_k): the bits' charge per volt of VREF' away from the sampling state
+    function automatic real cb_moved(input bit n);
+        real c;
+        c = 0.0;
+        for (int k = 0; k < 4; k++) c += (n ? cb_n[k] : cb_p[k]) * (real'(b[k]) - real'(S_SMP[k]));
+        return c;
+    endfunction
+
+    function automatic real top_p();
+        if (smp) return vinp;
+        return f_inv(0, f_top(0, vcm_smp + 0.5 * held()) - vref_a * cb_moved(0) + cx_p * (x_p() - tap_p[0]));
+    endfunction
+
+    function automatic real top_n();
+        if (smp) return vinn;
+        return f_inv(1, f_top(1, vcm_smp - 0.5 * held()) + vref_a * cb_moved(1) + cx_n * (x_n() - tap_n[0]));
+    endfunction
+
     function automatic real vtop();
-        real dac;
-        logic [3:0] s;
         if (cal) return 0.0;
-        s = 4'b1000;
-        dac = 0.0;
-        for (int k = 0; k < 4; k++) dac += 2.0 * w[k] * (real'(b[k]) - real'(s[k])) * vref_a;
-        return held() - dac + wx * ((x_p() - tap_p[0]) - (x_n() - tap_n[0]));
+        return top_p() - top_n();
     endfunction
 
     // ---------------------------------------------------------------- comparator
@@ -247,7 +307,8 @@ module pl_model (
     end
     always @(negedge strobe) begin
         gen++;
-        #(T_RST) if (!strobe) rdy = 1'b0;
+        if (t_rst > 0.0) #(t_rst);
+        if (!strobe) rdy = 1'b0;
     end
 
     task automatic decide(input int g, input logic val, input real delay_ns);

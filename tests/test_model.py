@@ -109,15 +109,21 @@ def edited_par(tmp_path, name, edit):
 
 
 def test_wrong_parameters_fail(conv, tmp_path):
-    """The ideal check catches a halved MSB weight and strings that run backwards (signs swapped).
-    The sampling state has bit 9 set, so the MSB's plates move only for codes below 512: w3 shows at
-    negative inputs (-0.5 V loses half of its 256 LSB), not at +0.5 V."""
+    """The ideal check catches a halved MSB charge (cb 3 of both sides) and strings that run backwards
+    (signs swapped). The sampling state has bit 9 set, so the MSB's plates move only for codes below
+    512: cb 3 shows at negative inputs (-0.5 V loses half of its 256 LSB), not at +0.5 V."""
     inputs = [v + 0.5 * LSB for v in (0.5, -0.5, 0.25, 0.75, -0.8, 0.1, -0.05, 0.02)]   # step centres
     _, codes = convert_dc(conv, tmp_path, IDEAL, inputs)
     assert not mismatches(inputs, codes), "the ideal parameters must pass on these inputs"
 
-    def halve_w3(lines):
-        return ["w 3 0.25" if ln.split()[:2] == ["w", "3"] else ln for ln in lines]
+    def halve_cb3(lines):
+        out = []
+        for ln in lines:
+            f = ln.split()
+            if f[:2] in (["cb_p", "3"], ["cb_n", "3"]):
+                ln = f"{f[0]} 3 {float(f[2]) / 2!r}"
+            out.append(ln)
+        return out
 
     def swap_strings(lines):
         out = []
@@ -130,10 +136,10 @@ def test_wrong_parameters_fail(conv, tmp_path):
             out.append(" ".join(f))
         return out
 
-    _, codes = convert_dc(conv, tmp_path, edited_par(tmp_path, "w3_half.par", halve_w3), inputs)
+    _, codes = convert_dc(conv, tmp_path, edited_par(tmp_path, "cb3_half.par", halve_cb3), inputs)
     bad = mismatches(inputs, codes)
-    assert bad, "a halved MSB weight passed the ideal check"
-    assert abs(codes[1] - ideal_code(-0.5)) >= 32, f"-0.5 V gave {codes[1]} with w3 halved"
+    assert bad, "a halved MSB charge passed the ideal check"
+    assert abs(codes[1] - ideal_code(-0.5)) >= 32, f"-0.5 V gave {codes[1]} with cb 3 halved"
 
     _, codes = convert_dc(conv, tmp_path, edited_par(tmp_path, "swapped.par", swap_strings), inputs)
     bad = mismatches(inputs, codes)

@@ -153,8 +153,45 @@ module tb_pl_ctrl;
     // cmp valid before rdy rises (the model's contract, which the SAR register relies on)
     always @(posedge rdy_m) check(!$isunknown(cmp_m), "cmp known when rdy rises");
 
+    // ---------------------------------------------------------------- majority votes of calibration
+    // The bench's own count of each step's votes: a calibration strobe whose rdy rises in its high phase
+    // with cmp high. After the edge that ends a step's 15th strobe, the step's trim bit must be 1 exactly
+    // when 8 or more of the 15 were 1; v_split counts the steps whose votes were split, v_seen[n] is set
+    // once a step has had n votes high, v_dry the steps without a ready that follow a step whose bit was
+    // kept (a count left from the step before must not decide them).
+    int v_step = 0, v_strobes = 0, v_ones = 0, v_rdys = 0, v_steps = 0, v_split = 0, v_dry = 0;
+    int v_prev = 0;
+    bit [15:0] v_seen = '0;
+    always @(negedge rst_n) begin
+        v_step = 0; v_strobes = 0; v_ones = 0; v_rdys = 0; v_prev = 0;
+    end
+    always @(posedge strobe) if (cal === 1'b1) v_strobes++;
+    always @(posedge rdy) if (cal === 1'b1 && strobe === 1'b1) begin
+        v_rdys++;
+        if (cmp === 1'b1) v_ones++;
+    end
+    always @(posedge clk) if (cal === 1'b1 && v_strobes == 15) begin
+        #0.1;
+        if (strobe === 1'b0 && v_strobes == 15 && v_step < 5) begin
+            check(trim[4 - v_step] === (v_ones >= 8),
+                  $sformatf("step %0d: %0d of 15 votes high, trim bit %0d is %b", v_step, v_ones, 4 - v_step,
+                            trim[4 - v_step]));
+            v_steps++;
+            if (v_ones > 0 && v_ones < 15) v_split++;
+            v_seen[v_ones] = 1'b1;
+            if (v_rdys == 0 && v_step > 0 && v_prev >= 8) v_dry++;
+            v_prev = v_ones;
+            v_step++;
+            v_strobes = 0;
+            v_ones = 0;
+            v_rdys = 0;
+        end
+    end
+
     // ---------------------------------------------------------------- sequences
+    int n_cal = 0;
     task automatic reset_and_calibrate(input real offset, output int ncyc);
+        n_cal++;
         core.vt16 = offset;
         rst_n = 0;
         repeat (3) @(posedge clk);
@@ -198,6 +235,48 @@ module tb_pl_ctrl;
                             offsets[i] * 1e3, resid * 1e3, trim));
             $display("cal: offset %7.3f mV -> trim %2d, residual %6.3f mV, %0d cycles",
                      offsets[i] * 1e3, trim, resid * 1e3, ncyc);
+        end
+
+        // the majority vote with split votes: comparator noise of 0.6 mV rms (the model's draws, seed 1)
+        // against offsets that put trial trip points within it, among them steps of 7 and of 8 votes
+        // high (the threshold); the trim is not held to R3 here
+        begin
+            int split0;
+            static real noisy[] = '{1.0e-3, -3.1e-3, 4.8e-3, 0.2e-3, -0.9e-3, 7.1e-3, 0.9e-3, 1.1e-3,
+                                    -1.0e-3, 3.0e-3, -2.9e-3, 5.1e-3};
+            split0 = v_split;
+            core.sn = 0.6e-3;
+            foreach (noisy[i]) begin
+                reset_and_calibrate(noisy[i], ncyc);
+                if (ncyc > cal_max) cal_max = ncyc;
+                $display("cal with noise: offset %7.3f mV -> trim %2d, %0d cycles", noisy[i] * 1e3, trim, ncyc);
+            end
+            core.sn = 0.0;
+            check(v_split - split0 >= 10, $sformatf("split votes in %0d steps of the noisy calibrations (at least 10)",
+                                                    v_split - split0));
+            check(v_seen[7] && v_seen[8], $sformatf("steps of 7 and of 8 votes high seen (%b)", v_seen));
+        end
+
+        // steps without a ready: the comparator too slow for the strobe (tdec past its high phase) in
+        // steps 1 and 3, so that those steps have no vote and their trim bits must clear, whatever the
+        // steps before them counted
+        begin
+            int dry0;
+            static real slow_cal[] = '{5.0e-3, -5.0e-3, 0.5e-3, -0.5e-3};
+            dry0 = v_dry;
+            fork
+                forever @(v_step) core.tdec = (v_step == 1 || v_step == 3) ? 20.0e-9 : 2.0e-9;
+            join_none
+            foreach (slow_cal[i]) begin
+                reset_and_calibrate(slow_cal[i], ncyc);
+                if (ncyc > cal_max) cal_max = ncyc;
+                $display("cal without readies in steps 1 and 3: offset %7.3f mV -> trim %2d, %0d cycles",
+                         slow_cal[i] * 1e3, trim, ncyc);
+            end
+            disable fork;
+            core.tdec = 2.0e-9;
+            check(v_dry - dry0 >= 2, $sformatf("%0d steps without a ready after a step whose bit was kept (at least 2)",
+                                              v_dry - dry0));
         end
 
         // R8: the first drdy after calibration carries frame 0's conversion
@@ -307,6 +386,8 @@ module tb_pl_ctrl;
 
         check(cal_max <= 96, "calibration within 96 cycles");
         $display("codes checked against the model: %0d; longest calibration %0d cycles", codes_checked, cal_max);
+        $display("calibration steps checked against the bench's vote count: %0d, %0d of them split", v_steps, v_split);
+        check(v_steps == 5 * n_cal, $sformatf("%0d calibration steps checked in %0d calibrations", v_steps, n_cal));
         if (fails == 0) $display("PASS %0d checks", checks);
         else $fatal(1, "FAIL %0d of %0d checks", fails, checks);
         $finish;

@@ -45,7 +45,9 @@ def main():
         if abs(fclk - FCLK_NOMINAL) > 1.0:
             print(f"dc: fclk = {fclk:.4g} Hz: the transistor deck alone (no model run)")
             return 0
-        path = P.corner_params(run_dir)
+        # the model with its noise off (kT/C and the comparator's): the transistor deck has none, so a
+        # code apart is the model's error, not a draw; sndr.py and linearity.py keep the noise on
+        path = P.quiet_par(P.corner_params(run_dir))
         inp = os.path.join(run_dir, "dc_inputs.txt")
         with open(inp, "w") as fh:
             fh.write("".join(f"{v}\n" for v in INPUTS))

@@ -65,6 +65,66 @@ def need(vals, names, deck):
     return [vals[n] for n in names]
 
 
+# ---------------------------------------------------------------- the array's charge model
+# A side's top plate keeps its charge from the sampling instant (bits s = 1000, string code 0):
+#   F_p(topp) = F_p(vcm + vs/2) - VREF' sum_k cb_p[k] (b_k - s_k) + cx_p (x_P - tap_p(0))
+#   F_n(topn) = F_n(vcm - vs/2) + VREF' sum_k cb_n[k] (b_k - s_k) + cx_n (x_N - tap_n(0))
+# F: the plate's charge against its voltage with every bottom plate held, piecewise linear through the
+# table qt at V_QT (rtl/pl_model.sv solves the same equations).
+N_QT = 19
+V_QT = [0.05 + 0.05 * i for i in range(N_QT)]
+DV_QT = 0.05
+
+
+def f_top(qt, v):
+    """The top plate's charge at voltage v: the table's segment that holds v, the end ones beyond."""
+    i = min(N_QT - 2, max(0, int(math.floor((v - V_QT[0]) / DV_QT))))
+    return qt[i] + (qt[i + 1] - qt[i]) * (v - V_QT[i]) / DV_QT
+
+
+def f_inv(qt, q):
+    """The voltage at which the top plate holds charge q (qt rises with v)."""
+    i = 0
+    while i < N_QT - 2 and q >= qt[i + 1]:
+        i += 1
+    return V_QT[i] + DV_QT * (q - qt[i]) / (qt[i + 1] - qt[i])
+
+
+def array_report(p, vref, fl, w_float, wx_float):
+    """The charge model's Cp a side, as defined and as the cp bench takes it, and its agreement with
+    the floating steps of the same deck."""
+    va = p["vref_a"][0]
+    rep = {}
+    g = []
+    for side in "pn":
+        cb, cx, qt = p[f"cb_{side}"], p[f"cx_{side}"][0], p[f"qt_{side}"]
+        c_arr = sum(cb) + cx
+        c_05 = (f_top(qt, 0.55) - f_top(qt, 0.45)) / 0.1      # the plate's capacitance at 0.5 V
+        rep[f"cp_{side}_ff"] = (c_05 - c_arr) * 1e15
+        g.append(c_arr / c_05)
+        # benches/cp.sp on the model: bits 2 and 1 move 6 units from the held plate at 0.5 V, then
+        # floating; Cu = q / (6 VREF), Ctot = q / |dv|, Cp = Ctot - 16 Cu
+        q = (cb[2] + cb[1]) * va
+        top = f_inv(qt, f_top(qt, 0.5) + (-q if side == "p" else q))
+        rep[f"cp_step_{side}_ff"] = (q / abs(top - 0.5) - 16 * q / (6 * vref)) * 1e15
+    rep["g_model"] = sum(g) / 2        # 16 Cu / (16 Cu + Cp) at 0.5 V, the sides' mean: the DAC's scale
+    # the floating steps of benches/model/array.sp against the charge model from the same start
+    lsb = 2 * vref / 1024
+    gap = 0.0
+    for k in range(4):
+        sgn = -1 if k == 3 else 1          # bit 3 leaves the sampling state, bits 2..0 enter it
+        tp = f_inv(p["qt_p"], f_top(p["qt_p"], fl[f"fl_p0_{k}"]) - sgn * va * p["cb_p"][k])
+        tn = f_inv(p["qt_n"], f_top(p["qt_n"], fl[f"fl_n0_{k}"]) + sgn * va * p["cb_n"][k])
+        d_model = (tp - tn) - (fl[f"fl_p0_{k}"] - fl[f"fl_n0_{k}"])
+        d_float = (fl[f"fl_p1_{k}"] - fl[f"fl_n1_{k}"]) - (fl[f"fl_p0_{k}"] - fl[f"fl_n0_{k}"])
+        rep[f"float_err{k}_lsb"] = (d_model - d_float) / lsb
+        rep[f"w{k}_float"] = w_float[k]
+        gap = max(gap, abs(d_model - d_float) / lsb)
+    rep["wx_float"] = wx_float
+    rep["float_gap_lsb"] = gap
+    return rep
+
+
 def block_params(run_dir):
     """All block runs at this corner; returns (params, report) where params maps key -> list."""
     header = os.environ.get("SIGNOFF_HEADER")
@@ -76,10 +136,26 @@ def block_params(run_dir):
     p, rep = {}, {}
 
     a = run_deck("array", deck("array"), run_dir, header, netlist)
-    vref_a, w0, w1, w2, w3, wx, cs_f, cu_f, cp_f, tau_s = need(
-        a, ["vref_a", "w0", "w1", "w2", "w3", "wx", "cs_f", "cu_f", "cp_f", "tau_s"], "array")
-    p.update(vref_a=[vref_a], w=[w0, w1, w2, w3], wx=[wx], cs_f=[cs_f], temp_k=[temp_k], tau_s=[tau_s])
-    rep.update(cu_ff=cu_f * 1e15, cp_ff=cp_f * 1e15, cs_ff=cs_f * 1e15,
+    vref_a, w0, w1, w2, w3, wx, cs_f, cu_f, cp_f, tau_s, cx_p, cx_n, verr = need(
+        a, ["vref_a", "w0", "w1", "w2", "w3", "wx", "cs_f", "cu_f", "cp_f", "tau_s", "cx_p", "cx_n", "verr"],
+        "array")
+    cb_p = need(a, [f"cb_p_{k}" for k in range(4)], "array")
+    cb_n = need(a, [f"cb_n_{k}" for k in range(4)], "array")
+    qt_p = need(a, [f"qt_p_{i}" for i in range(N_QT)], "array")
+    qt_n = need(a, [f"qt_n_{i}" for i in range(N_QT)], "array")
+    if verr > 1e-4:
+        raise BenchError(f"array: the held sweep's plates were {verr * 1e3:.3f} mV off its levels")
+    if min(cb_p + cb_n + [cx_p, cx_n]) <= 0:
+        raise BenchError("array: a held charge of the wrong sign (a bit or the string step)")
+    if min(np.diff(qt_p)) <= 0 or min(np.diff(qt_n)) <= 0:
+        raise BenchError("array: a top plate's charge does not rise with its voltage")
+    p.update(vref_a=[vref_a], cb_p=cb_p, cb_n=cb_n, cx_p=[cx_p], cx_n=[cx_n], qt_p=qt_p, qt_n=qt_n,
+             cs_f=[cs_f], temp_k=[temp_k], tau_s=[tau_s])
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
+    fl_names = [f"fl_{side}{e}_{k}" for side in "pn" for e in "01" for k in range(4)]   # floating tops
+    fl = dict(zip(fl_names, need(a, fl_names, "array")))
+    rep.update(array_report(p, vref, fl, [w0, w1, w2, w3], wx))
+    rep.update(cu_msb_float_ff=cu_f * 1e15, cp_msb_float_ff=cp_f * 1e15, cs_ff=cs_f * 1e15,
                tau_s_ns=tau_s * 1e9)
 
     s = run_deck("string", deck("string"), run_dir, header, netlist)
@@ -137,12 +213,36 @@ def block_params(run_dir):
     rep.update(a1=a1, a1_tone=fit["a1"], tau0_ns=fit["tau0"] * 1e9, tau2_ns=fit["tau2"] * 1e9,
                fit_rms_uv=fit["rms"] * 1e6, droop=droop, sampler_sndr_tr_db=s_tr,
                sampler_sndr_model_db=s_md, sampler_gap_db=abs(s_tr - s_md))
-    rep["g_model"] = (w0 + w1 + w2 + w3 + wx)    # 16 Cu / (16 Cu + Cp): the DAC's scale
     return p, rep
 
 
-ORDER = ["vref_a", "w", "wx", "cs_f", "temp_k", "a1", "tau0", "tau2", "droop", "tap_p", "tap_n", "tau_s",
-         "vt16", "kt", "kh", "sn", "tdec"]
+ORDER = ["vref_a", "cb_p", "cb_n", "cx_p", "cx_n", "qt_p", "qt_n", "cs_f", "temp_k", "a1", "tau0", "tau2",
+         "droop", "tap_p", "tap_n", "tau_s", "vt16", "kt", "kh", "sn", "tdec"]
+
+# a comment for each line of the file: what the entry is, in its unit
+COMMENT = {
+    "vref_a": "V: the array's reference at its pins, VREFP - VREFN, static",
+    "cb_p": "F: bit {i}'s held charge per volt of VREF', P side (top held at 0.5 V)",
+    "cb_n": "F: bit {i}'s held charge per volt of VREF', N side (top held at 0.5 V)",
+    "cx_p": "F: the string step's held charge per volt of x_P",
+    "cx_n": "F: the string step's held charge per volt of x_N",
+    "qt_p": "C: topp's charge at {v:.2f} V against 0.5 V (held sweep, conversion state)",
+    "qt_n": "C: topn's charge at {v:.2f} V against 0.5 V (held sweep, conversion state)",
+    "cs_f": "F: a side's capacitance from the floating MSB step (the sampler's load, kT/C)",
+    "temp_k": "K: for the sampled kT/C noise; 0 turns it off",
+    "a1": "the sampler's gain error (charge injection)",
+    "tau0": "s: the sampler's tracking delay",
+    "tau2": "s/V^2: the tracking delay's change with vd^2",
+    "droop": "the held difference's drift over 360 ns, relative",
+    "tap_p": "V: P string output at code {i}",
+    "tap_n": "V: N string output at code {i}",
+    "tau_s": "s: the strings' time constant, the slower side",
+    "vt16": "V: the comparator's trip point at trim code 16",
+    "kt": "V: trip point shift when trim bit {i} differs from code 16's",
+    "kh": "V: trip point shift of the half step",
+    "sn": "V rms: the comparator's input noise; 0 turns it off",
+    "tdec": "s: strobe's rise to the decision",
+}
 
 
 def write_par(params, path, title):
@@ -150,7 +250,21 @@ def write_par(params, path, title):
         fh.write(f"# {title}\n# key index value (SI units); written by benches/model/params.py\n")
         for key in ORDER:
             for i, v in enumerate(params[key]):
-                fh.write(f"{key} {i} {v:.9e}\n")
+                note = COMMENT[key].format(i=i, v=V_QT[i] if i < N_QT else 0.0)
+                fh.write(f"{key} {i} {v:.9e}    # {note}\n")
+
+
+def quiet_par(path):
+    """A copy of the parameter file at `path` with the sampler's and the comparator's noise off
+    (temp_k = 0, sn = 0); returns the copy's path."""
+    out = os.path.splitext(path)[0] + "_quiet.par"
+    with open(path) as fh, open(out, "w") as fo:
+        for line in fh:
+            f = line.split()
+            if f[:2] in (["temp_k", "0"], ["sn", "0"]):
+                line = f"{f[0]} 0 0.0    # noise off (the transistor deck has none)\n"
+            fo.write(line)
+    return out
 
 
 def corner_params(run_dir):

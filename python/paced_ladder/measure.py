@@ -1,27 +1,46 @@
 """Measurements of the bench conditions: steps, DNL, best-fit line, SNDR."""
 import numpy as np
 
-NBITS = 10
+NBITS = 10                  # the converter's resolution: the default nbits of every function below
 NCODES = 1 << NBITS
 VREF = 1.0
 LSB = 2.0 * VREF / NCODES
 
 
-def ideal_code(v, vref=VREF):
-    """The ideal (real-valued) code at the centre of the step of input v."""
-    return NCODES / 2 + np.asarray(v, dtype=float) / (2.0 * vref / NCODES) - 0.5
+def ncodes(nbits=NBITS):
+    """The number of codes 2^n of an n-bit converter (n = nbits, a whole number 2..24: the end-point
+    LSB needs a code between the two end codes, and arrays indexed by code have 2^n entries)."""
+    if isinstance(nbits, bool) or not isinstance(nbits, (int, np.integer)) or not 2 <= nbits <= 24:
+        raise ValueError("nbits must be a whole number in 2..24, not %r" % (nbits,))
+    return 1 << int(nbits)
 
 
-def dnl(levels):
+def lsb_volts(vref=VREF, *, nbits=NBITS):
+    """1 LSB of the differential input in volts: 2 vref / 2^n (n = nbits)."""
+    return 2.0 * vref / ncodes(nbits)
+
+
+def ideal_code(v, vref=VREF, *, nbits=NBITS):
+    """The ideal (real-valued) code at the centre of the step of input v: 2^(n-1) + v / LSB - 0.5,
+    with LSB = 2 vref / 2^n (n = nbits; 511.5 at zero input at 10 bits, 2047.5 at 12)."""
+    m = ncodes(nbits)
+    return m / 2 + np.asarray(v, dtype=float) / (2.0 * vref / m) - 0.5
+
+
+def dnl(levels, *, nbits=NBITS):
     """DNL at the forced transitions, as the DNL bench condition defines it.
 
-    levels: {code: differential top-plate voltage with that code forced}; it must hold 0 and 1023.
-    The LSB is the end-point average (V(1023) - V(0)) / 1023; for every k with k and k + 1 present,
-    step = V(k + 1) - V(k) and DNL = step / LSB - 1. Returns (lsb, {k: (step, dnl)}).
+    levels: {code: differential top-plate voltage with that code forced}, codes in 0..2^n - 1
+    (n = nbits); it must hold 0 and 2^n - 1. The LSB is the end-point average
+    (V(2^n - 1) - V(0)) / (2^n - 1); for every k with k and k + 1 present, step = V(k + 1) - V(k)
+    and DNL = step / LSB - 1. Returns (lsb, {k: (step, dnl)}).
     """
-    if 0 not in levels or NCODES - 1 not in levels:
-        raise ValueError("levels must hold codes 0 and 1023")
-    lsb = (levels[NCODES - 1] - levels[0]) / (NCODES - 1)
+    top = ncodes(nbits) - 1
+    if any(not (0 <= k <= top and k == int(k)) for k in levels):
+        raise ValueError("the codes of levels must be whole numbers in 0..%d" % top)
+    if 0 not in levels or top not in levels:
+        raise ValueError("levels must hold codes 0 and %d" % top)
+    lsb = (levels[top] - levels[0]) / top
     if lsb == 0:
         raise ValueError("the end points are equal")
     out = {}
@@ -32,13 +51,15 @@ def dnl(levels):
     return lsb, out
 
 
-def best_fit(inputs, codes, vref=VREF):
+def best_fit(inputs, codes, vref=VREF, *, nbits=NBITS):
     """The least-squares line through (input, code) points, as the six-DC-inputs condition defines.
 
     Returns a dict: inl_lsb (largest distance of a code from the line), slope (codes per volt),
-    intercept (code at 0 V), gain_error_pct (slope against the ideal 1 / LSB), offset_error_lsb
-    (the line's code at 0 V against the ideal 511.5), residuals.
+    intercept (code at 0 V), gain_error_pct (slope against the ideal 1 / LSB = 2^n / (2 vref),
+    n = nbits), offset_error_lsb (the line's code at 0 V against the ideal 2^(n-1) - 0.5),
+    residuals.
     """
+    m = ncodes(nbits)
     x = np.asarray(inputs, dtype=float)
     y = np.asarray(codes, dtype=float)
     if x.shape != y.shape or x.size < 2:
@@ -46,13 +67,13 @@ def best_fit(inputs, codes, vref=VREF):
     a = np.vstack([x, np.ones_like(x)]).T
     (slope, intercept), *_ = np.linalg.lstsq(a, y, rcond=None)
     resid = y - (slope * x + intercept)
-    ideal_slope = NCODES / (2.0 * vref)
+    ideal_slope = m / (2.0 * vref)
     return {
         "inl_lsb": float(np.max(np.abs(resid))),
         "slope": float(slope),
         "intercept": float(intercept),
         "gain_error_pct": float((slope / ideal_slope - 1.0) * 100.0),
-        "offset_error_lsb": float(intercept - (NCODES / 2 - 0.5)),
+        "offset_error_lsb": float(intercept - (m / 2 - 0.5)),
         "residuals": resid,
     }
 
@@ -62,7 +83,8 @@ def sndr_db(samples, signal_bin=None):
 
     With coherent sampling (a whole number of cycles in the record, no window) the signal falls in one
     bin and has no leakage. samples: the record (codes or volts); signal_bin: the number of cycles, or
-    None for the largest non-DC bin. Returns (sndr_db, signal_bin).
+    None for the largest non-DC bin. Returns (sndr_db, signal_bin). Nothing here depends on the
+    resolution: a ratio of powers in one record, whatever its codes' range.
     """
     x = np.asarray(samples, dtype=float)
     n = x.size
@@ -85,10 +107,12 @@ def coherent_tone(n, cycles, amplitude, offset=0.0, phase=0.0):
     return offset + amplitude * np.sin(2.0 * np.pi * cycles * k / n + phase)
 
 
-def quantise(v, vref=VREF):
-    """The ideal 10-bit converter: code = floor(v / LSB) + 512, clipped to 0..1023."""
-    lsb = 2.0 * vref / NCODES
-    return np.clip(np.floor(np.asarray(v, dtype=float) / lsb) + NCODES / 2, 0, NCODES - 1).astype(int)
+def quantise(v, vref=VREF, *, nbits=NBITS):
+    """The ideal n-bit converter (n = nbits): code = floor(v / LSB) + 2^(n-1), LSB = 2 vref / 2^n,
+    clipped to 0..2^n - 1 (at 10 bits: floor(v / LSB) + 512 in 0..1023)."""
+    m = ncodes(nbits)
+    lsb = 2.0 * vref / m
+    return np.clip(np.floor(np.asarray(v, dtype=float) / lsb) + m / 2, 0, m - 1).astype(int)
 
 
 def prime_near(x):
@@ -103,30 +127,32 @@ def prime_near(x):
 
 # ---------------------------------------------------------------------------------------------
 # Linearity over every code: transition levels from a ramp or a sine histogram, then DNL and INL.
-# Transition k (k = 1..1023) is the input at which the output first reaches code k; the arrays below
-# have 1024 entries indexed by k, entry 0 unused (NaN).
+# At n bits (n = nbits) transition k (k = 1..2^n - 1) is the input at which the output first
+# reaches code k; the arrays below have 2^n entries indexed by k (1024 at 10 bits), entry 0 unused
+# (NaN).
 
 
-def _check_codes(codes):
+def _check_codes(codes, nbits=NBITS):
     """The record's codes as an int array; a garbled record (empty, NaN, non-integer, out of
-    0..1023) raises ValueError."""
+    0..2^n - 1) raises ValueError."""
+    top = ncodes(nbits) - 1
     c = np.asarray(codes, dtype=float)
     if c.ndim != 1 or c.size == 0:
         raise ValueError("the record of codes is empty or not one-dimensional")
     if not np.all(np.isfinite(c)):
         raise ValueError("the record of codes holds NaN or infinity")
-    if np.any(c != np.round(c)) or c.min() < 0 or c.max() > NCODES - 1:
-        raise ValueError("codes must be whole numbers in 0..%d" % (NCODES - 1))
+    if np.any(c != np.round(c)) or c.min() < 0 or c.max() > top:
+        raise ValueError("codes must be whole numbers in 0..%d" % top)
     return c.astype(int)
 
 
-def _below_counts(c):
-    """C[k] = the number of samples with code < k, for k = 0..1023 (the cumulative histogram)."""
-    hist = np.bincount(c, minlength=NCODES)
+def _below_counts(c, nbits=NBITS):
+    """C[k] = the number of samples with code < k, for k = 0..2^n - 1 (the cumulative histogram)."""
+    hist = np.bincount(c, minlength=ncodes(nbits))
     return np.concatenate([[0], np.cumsum(hist)[:-1]])
 
 
-def transitions_ramp(vin, codes):
+def transitions_ramp(vin, codes, *, nbits=NBITS):
     """Transition levels from a slow monotonic ramp (many samples a code), in the units of vin.
 
     Definition: with the samples ordered along the ramp (rising input), C[k] counts the samples
@@ -137,11 +163,12 @@ def transitions_ramp(vin, codes):
     the flicker lies on each side). T[k] is NaN when no sample lies below k or none at or above k
     (a transition the ramp never crossed). A falling ramp is reversed first.
 
-    vin: the ramp's inputs, monotonic; codes: the output codes, the same length.
-    Returns T, an array of 1024 with T[0] = NaN.
+    vin: the ramp's inputs, monotonic; codes: the output codes in 0..2^n - 1 (n = nbits), the same
+    length. Returns T, an array of 2^n entries with T[0] = NaN.
     """
+    m = ncodes(nbits)
     v = np.asarray(vin, dtype=float)
-    c = _check_codes(codes)
+    c = _check_codes(codes, nbits)
     if v.ndim != 1 or v.shape != c.shape:
         raise ValueError("vin and codes must be one-dimensional and of equal length")
     if v.size < 2 or not np.all(np.isfinite(v)):
@@ -151,83 +178,88 @@ def transitions_ramp(vin, codes):
     if np.any(np.diff(v) < 0):
         raise ValueError("the ramp is not monotonic")
     n = v.size
-    below = _below_counts(c)
-    t = np.full(NCODES, np.nan)
-    k = np.arange(1, NCODES)
+    below = _below_counts(c, nbits)
+    t = np.full(m, np.nan)
+    k = np.arange(1, m)
     ok = (below[k] > 0) & (below[k] < n)
     t[k[ok]] = np.interp(below[k[ok]] - 0.5, np.arange(n), v)
     return t
 
 
-def transitions_sine(codes, amplitude=None, offset=None):
+def transitions_sine(codes, amplitude=None, offset=None, *, nbits=NBITS):
     """Transition levels from the histogram of a coherently sampled sine (IEEE Std 1241 style).
 
-    Units: LSB of the input, with the ideal transition k at k - 512 (the 511/512 transition at zero
-    input). The sine is x(t) = offset - A cos(phi), phi uniform on 0..pi over a whole number of
-    cycles, so the fraction of samples below a level T is acos((offset - T) / A) / pi. With
-    C[k] = the number of samples with code < k and N the record's length:
+    At n bits (n = nbits), codes 0..2^n - 1. Units: LSB of the input, with the ideal transition k
+    at k - 2^(n-1) (the transition from code 2^(n-1) - 1 to 2^(n-1) at zero input: 511/512 at 10
+    bits, 2047/2048 at 12). The sine is x(t) = offset - A cos(phi), phi uniform on 0..pi over a
+    whole number of cycles, so the fraction of samples below a level T is acos((offset - T) / A) / pi.
+    With C[k] = the number of samples with code < k and N the record's length:
         T[k] = offset - A cos(pi C[k] / N).
     Estimator of A and offset when not given: the sine overdrives both ends (some samples at code 0
-    and at 1023), and the two end transitions are taken at their ideal levels, T[1] = -511 and
-    T[1023] = +511; with c1 = cos(pi C[1] / N) and c2 = cos(pi C[1023] / N) that gives
-    A = 1022 / (c1 - c2) and offset = -511 + A c1. The result is thus end-point referenced: gain
-    and offset of the converter do not show in it, DNL and end-point INL do.
+    and at 2^n - 1), and the two end transitions are taken at their ideal levels,
+    T[1] = -(2^(n-1) - 1) and T[2^n - 1] = +(2^(n-1) - 1) (-511 and +511 at 10 bits); with
+    c1 = cos(pi C[1] / N) and c2 = cos(pi C[2^n - 1] / N) that gives A = (2^n - 2) / (c1 - c2) and
+    offset = -(2^(n-1) - 1) + A c1. The result is thus end-point referenced: gain and offset of the
+    converter do not show in it, DNL and end-point INL do.
     With amplitude given and offset not: offset = A (c1 + c2) / 2 when both ends are clipped (the
-    two end equations in the mean), else offset = mean(codes) - 511.5 (a sine that does not
-    overdrive; the mean code of an ideal converter is the input's mean + 511.5).
+    two end equations in the mean), else offset = mean(codes) - (2^(n-1) - 0.5) (a sine that does
+    not overdrive; the mean code of an ideal converter is the input's mean + 2^(n-1) - 0.5).
     T[k] is NaN for a transition the sine never crossed (C[k] = 0 or N).
-    Returns T, an array of 1024 with T[0] = NaN.
+    Returns T, an array of 2^n entries with T[0] = NaN.
     """
-    c = _check_codes(codes)
+    m = ncodes(nbits)
+    c = _check_codes(codes, nbits)
     n = c.size
-    below = _below_counts(c)
-    clipped = below[1] > 0 and below[NCODES - 1] < n
+    below = _below_counts(c, nbits)
+    clipped = below[1] > 0 and below[m - 1] < n
     c1 = np.cos(np.pi * below[1] / n)
-    c2 = np.cos(np.pi * below[NCODES - 1] / n)
+    c2 = np.cos(np.pi * below[m - 1] / n)
     if amplitude is None:
         if not clipped:
             raise ValueError("amplitude not given and the sine does not overdrive both ends")
         if c1 - c2 <= 0:
             raise ValueError("the clipped ends give no amplitude")
-        amplitude = (NCODES - 2) / (c1 - c2)
+        amplitude = (m - 2) / (c1 - c2)
         if offset is None:
-            offset = -(NCODES / 2 - 1) + amplitude * c1
+            offset = -(m / 2 - 1) + amplitude * c1
     elif offset is None:
-        offset = amplitude * (c1 + c2) / 2 if clipped else float(np.mean(c)) - (NCODES / 2 - 0.5)
+        offset = amplitude * (c1 + c2) / 2 if clipped else float(np.mean(c)) - (m / 2 - 0.5)
     if not amplitude > 0:
         raise ValueError("the amplitude must be positive")
-    t = np.full(NCODES, np.nan)
-    k = np.arange(1, NCODES)
+    t = np.full(m, np.nan)
+    k = np.arange(1, m)
     ok = (below[k] > 0) & (below[k] < n)
     t[k[ok]] = offset - amplitude * np.cos(np.pi * below[k[ok]] / n)
     return t
 
 
-def linearity(t):
-    """DNL and end-point INL over every code from the transition levels T (1024 entries, T[0] unused).
+def linearity(t, *, nbits=NBITS):
+    """DNL and end-point INL over every code from the transition levels T (2^n entries, T[0] unused).
 
-    W[k] = T[k + 1] - T[k] for codes k = 1..1022; W_avg = (T[1023] - T[1]) / 1022 (end points);
-    DNL[k] = W[k] / W_avg - 1. INL[k] = (T[k] - T[1]) / W_avg - (k - 1) for transitions k = 1..1023:
-    the distance of T[k] from the straight line through T[1] and T[1023], in LSB (0 at both ends).
-    A missing code is one with W <= 0 or W undefined (NaN, a transition not found).
-    Returns a dict: dnl and inl (arrays of 1024 indexed by code, NaN where undefined), lsb (W_avg),
+    At n bits (n = nbits): W[k] = T[k + 1] - T[k] for codes k = 1..2^n - 2;
+    W_avg = (T[2^n - 1] - T[1]) / (2^n - 2) (end points); DNL[k] = W[k] / W_avg - 1.
+    INL[k] = (T[k] - T[1]) / W_avg - (k - 1) for transitions k = 1..2^n - 1: the distance of T[k]
+    from the straight line through T[1] and T[2^n - 1], in LSB (0 at both ends). A missing code is
+    one with W <= 0 or W undefined (NaN, a transition not found).
+    Returns a dict: dnl and inl (arrays of 2^n indexed by code, NaN where undefined), lsb (W_avg),
     dnl_min, dnl_min_code, dnl_max, dnl_max_code, inl_min, inl_min_code, inl_max, inl_max_code,
     missing (list of codes). The first code wins where the worst value occurs more than once.
     """
+    m = ncodes(nbits)
     t = np.asarray(t, dtype=float)
-    if t.shape != (NCODES,):
-        raise ValueError("T must have %d entries (T[0] unused)" % NCODES)
-    if not (np.isfinite(t[1]) and np.isfinite(t[NCODES - 1])):
-        raise ValueError("the end transitions T[1] and T[1023] are needed")
-    lsb = (t[NCODES - 1] - t[1]) / (NCODES - 2)
+    if t.shape != (m,):
+        raise ValueError("T must have %d entries at %d bits (T[0] unused)" % (m, nbits))
+    if not (np.isfinite(t[1]) and np.isfinite(t[m - 1])):
+        raise ValueError("the end transitions T[1] and T[%d] are needed" % (m - 1))
+    lsb = (t[m - 1] - t[1]) / (m - 2)
     if not lsb > 0:
-        raise ValueError("T[1023] is not above T[1]")
-    k = np.arange(1, NCODES - 1)
+        raise ValueError("T[%d] is not above T[1]" % (m - 1))
+    k = np.arange(1, m - 1)
     w = t[k + 1] - t[k]
-    dnl_arr = np.full(NCODES, np.nan)
+    dnl_arr = np.full(m, np.nan)
     dnl_arr[k] = w / lsb - 1.0
-    inl_arr = np.full(NCODES, np.nan)
-    kt = np.arange(1, NCODES)
+    inl_arr = np.full(m, np.nan)
+    kt = np.arange(1, m)
     inl_arr[kt] = (t[kt] - t[1]) / lsb - (kt - 1)
     missing = [int(x) for x in k[~(w > 0)]]
 

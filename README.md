@@ -13,10 +13,11 @@ The binding specification is kept outside this repository (the paced-ladder spec
 
 **Full scale.** The specification's input range is +-1.0 V. The top-plate parasitic scales the DAC
 (not the input) by g = 16 Cu / (16 Cu + Cp), so the codes reach 0 and 1023 near +-g x 1.0 V, not at
-+-1.0 V. With the extracted array, the charge run (bench `cp`) gives g = 0.934 (ff_hot) to 0.947
-(ss_cold), so inputs beyond about +-0.93 V clip; the dc bench's six codes give a gain error of 5.5 to
-6.8 %. The six DC inputs (+-0.90 V) and the -1 dBFS tone (0.891 V peak) stay inside. Figures from
-the run named under Results.
++-1.0 V. With the extracted array of the current drawing, the charge run (bench `cp`) gives g = 0.947
+(ff_hot) to 0.957 (ss_cold), so inputs beyond about +-0.95 V clip (runs named in
+`doc/failures/top-plate-parasitic-over-budget.md`; the run named under Results, on the earlier
+drawing, gave 0.934 to 0.947 and a gain error of 5.5 to 6.8 % from the dc bench's six codes). The six
+DC inputs (+-0.90 V) and the -1 dBFS tone (0.891 V peak) stay inside.
 
 ## Block diagram
 
@@ -98,8 +99,9 @@ Calibration, from the release of RST_N: cal high (top plates on vmid), the array
 sampling state, trim at 10000 and half high. The cal switch is a plain transmission gate through reset
 and the first cycle after the release (it brings the top plates near vmid), and boosted (bst high)
 from the second cycle until cal falls. Two settle cycles, then for trim bit 4 down to 0: one settle
-cycle with the trial bit set, 15 strobes, a majority vote. cal_done rises 85 cycles after the first
-clock edge that follows RST_N's rise (at most 96 allowed), and frame 0 starts.
+cycle with the trial bit set, 15 strobes, a majority vote (each strobe's vote counted as its rdy
+rises). cal_done rises 85 cycles after the first clock edge that follows RST_N's rise (at most 96
+allowed), and frame 0 starts.
 
 ## Benches
 
@@ -109,12 +111,12 @@ Decks are plain ngspice; signoff supplies the models, corner, seed and cells (`s
 |---|---|---|
 | `dnl` | the whole core with the sequencer `benches/cosim/dnl_seq.sv`: for each pair (0, 1023), (63, 64), (255, 256), (511, 512), 3 cycles of track at a zero input, 1 of hold at code 512, 3 at each code; the top plates read 1 ns before each window ends | dnl63_lsb, dnl255_lsb, dnl511_lsb (specification, section 3, DNL) |
 | `settle` | the whole core, a zero input sampled, both strings stepped from code 0 to 32 into their Cx | err30_mv, the worse string 30 ns after the select edge against its value 300 ns after |
-| `dc` | command bench `benches/model/dc.py`: the whole-converter deck `benches/dc.sp` (the controller in Icarus through d_cosim): calibration, then the six inputs, each held through its frame's track and changed two cycles after its sampling instant; codes read by the stated latency, drdy checked; the line through the six points. At 28 MHz it then runs the block decks of its corner and the real-number model on the same six inputs; at 42 MHz (stretch row) the transistor deck alone | cycles, the six codes, inl_lsb, gain_error_pct, offset_error_lsb; the model's codes, its gain and offset error, gap_lsb (row model_agrees) and the block parameters |
+| `dc` | command bench `benches/model/dc.py`: the whole-converter deck `benches/dc.sp` (the controller in Icarus through d_cosim; its outputs that reset to 1 held there from t = 0 by `benches/ctrl_start.inc`, since d_cosim shows the Verilog's outputs only from the first clock edge): calibration, then the six inputs, each held through its frame's track and changed two cycles after its sampling instant; codes read by the stated latency, drdy checked; the line through the six points. At 28 MHz it then runs the block decks of its corner and the real-number model on the same six inputs, with the model's noise off (the deck has none); at 42 MHz (stretch row) the transistor deck alone | cycles, the six codes, inl_lsb, gain_error_pct, offset_error_lsb; the model's codes, its gain and offset error, gap_lsb (row model_agrees) and the block parameters |
 | `sndr` | command bench `benches/model/sndr.py`: the block decks of its corner (below), then pl_ctrl with pl_model in Icarus (`benches/model/tb_conv.sv`): calibration, 4096 samples of a coherent tone of 0.891 V differential peak, 2039 cycles (995.6 kHz at 2 MS/s); Gaussian draws of kT/C and comparator noise with seed 1 | sndr_db over the whole band, DC and the signal bin excluded; the block parameters |
 | `cal` | comparator, sampler, array and the P string with the controller inside `benches/cosim/cal_wrap.sv`: (1) RST_N low, the wrapper holds the sampler in track and the array at code 512, trim 10000, half off, and strobes the comparator at 50 MHz through a +-12 mV ramp (2 mV a strobe); (2) calibration as in the converter; (3) a +-2.4 mV ramp (0.4 mV a strobe) with the trim that calibration left. A trip point is the input midway between the last strobe low and the first high. Run for 30 fixed mismatch seeds at tt | cycles, trim_code, untrimmed_mv, offset_mv, offset_lsb, done_before_ramp |
 | `power` | the whole converter: calibration, then a coherent -1 dBFS tone at 2039/4096 of the sample rate; currents into VDD and VREFP over frames 1 to 8; `power_post.py` runs the controller's flow (`flow/run.sh`, its own copy in the run folder) and OpenSTA's report_power on the routed netlist with its parasitics and the activity that `benches/cosim/ctrl_vcd.sv` dumps over the same frames (typical Liberty, 28 MHz) | i_analog_ua, i_ctrl_ua, i_total_ua, ctrl_annotated_pins, ctrl_annotated_pct |
 | `cp` | the whole core in hold (comparator in reset, string at code 0) and beside it pl_cdac alone, each top plate held at 0.5 V by an ideal switch: bits 2 and 1 switch with the plates held (the charge is 6 Cu VREF a side, Cu as drawn), back, the switches open, and the bits switch again with the plates floating (each moves by 6 Cu VREF / (16 Cu + Cp)) | cu_core_ff, Cp of the core and of the array alone a side, g_core = 16 Cu / (16 Cu + Cp), gain_err_cp_pct, fullscale_v = g VREF |
-| `logic` | the controller's RTL bench `benches/logic/tb_pl_ctrl.sv` in Icarus, pl_ctrl against pl_model with ideal parameters (`tests/cases/model_ideal.par`, the comparator offset set by the bench per case), every code checked against the reference SAR code of the model's held input: offsets in the top sixth of a trim step (R3); the first drdy (R8); conversions over the range and a quarter step either side of transitions; answers late, missing or during track, and a comparator too slow for every bit (R7); at most three string switches; calibration within 96 cycles; bst in the cal switch's pre-charge. Then the reset test `benches/logic/tb_reset.sv`: every output bit checked for x or z at each clock edge from the assertion of reset through calibration and frames, and through a second reset in mid-conversion | rtl_checks, rtl_fails, reset_unknown (output bits ever unknown), reset_edges |
+| `logic` | the controller's RTL bench `benches/logic/tb_pl_ctrl.sv` in Icarus, pl_ctrl against pl_model with ideal parameters (`tests/cases/model_ideal.par`, the comparator offset set by the bench per case), every code checked against the reference SAR code of the model's held input: offsets in the top sixth of a trim step (R3); the first drdy (R8); conversions over the range and a quarter step either side of transitions; answers late, missing or during track, and a comparator too slow for every bit (R7); at most three string switches; calibration within 96 cycles; each calibration step's trim bit against the bench's own count of its votes, with the comparator's noise on so that votes split (7 and 8 of 15 among them) and with steps in which the comparator is too slow to give a ready; bst in the cal switch's pre-charge; run with the model's comparator reset delay (0.1 ns) and again with none (`+t_rst=0`), the checks of both runs counted. Then the reset test `benches/logic/tb_reset.sv`: every output bit checked for x or z at each clock edge from the assertion of reset through calibration and frames, and through a second reset in mid-conversion | rtl_checks, rtl_fails (both runs), rtl_fails_t_rst0 (the run without reset delay), reset_unknown (output bits ever unknown), reset_edges |
 | `cdac` | pl_cdac alone, top plates held at 0.5 V, bits switched from 1000 to 0111, back, to 1111 and 0111; every plate read 25 ns after each edge against its reference (R1) | cdac_err_lsb |
 | `cdac_weights` | pl_cdac alone, top plates held at 0.5 V by ideal sources, ideal references: from the sampling state each bit switches alone and back, then Cx is driven across the string's span; each top-plate source's current is integrated in the simulation (a CCCS into 1 pF), and a weight is the differential charge dQ(topp) - dQ(topn) of its 0 -> 1 move | the weights in units, the array-alone DNL of the 511/512, 255/256 and 63/64 transitions |
 | `sampler`, `sampler_dc` | pl_sampler alone into the array's load: the sampled near-Nyquist tone (SNDR, gate-oxide voltages); DC injection, hold droop, track tau against level, Ron variation, the cal switch's tau | see the rows |
@@ -130,37 +132,46 @@ nmos, pmos) and writes `build/layout/pl_cdac.gds`; `make layout-png` also writes
 `doc/pl_cdac_layout.png`. It follows the paced-ladder architecture, section Layout of pl_cdac: cmim
 units at a 12 um pitch, a 4 x 8 core in a ring of 28 dummies, top plates on TopMetal1, bottom plates
 on Metal5 and down to Metal3 tracks under the array, the bottom-plate drivers in one row below it.
-The core's columns are single-sided (P N N P P N N P), so each top-plate bus runs between units of its
-own side only, and every bit has the same mix of neighbours (the script prints it). Every port and
-the bottom plates bp3..bp0, bn3..bn0 are labelled on metal in the top cell.
+The core's columns are single-sided (P P N N N N P P), so each top-plate bus runs between units of its
+own side only: two buses a side (P in column gaps 1 and 7, N in 3 and 5), none beside the grounded
+dummies. Each bus runs up to a TopVia2 beside the top core row and leaves the core on TopMetal2 over
+the north dummy row; topn has a TopMetal2 trunk, topp a TopMetal1 trunk one TopVia2 further.
+Metal4 strips (vss) screen the Metal3 tracks only where they cross a row gap. Every port and the
+bottom plates bp3..bp0, bn3..bn0 are labelled on metal in the top cell. The drawing is the third
+attempt at the core's top-plate budget (`doc/failures/top-plate-parasitic-over-budget.md`).
 
 ![pl_cdac layout](doc/pl_cdac_layout.png)
 
-Figures of the sign-off run named under Results (`signoff run signoff/pl_cdac.toml`, SIGNOFF PASS): the
-kit's KLayout DRC deck clean; LVS by netgen, circuits match uniquely (54 devices and 28 nets once the
-parallel units merge); area 14188 um2 (130.0 x 109.1 um); 513.5 fF of wiring capacitance in the C-only
-extraction. The row on the array alone (`dnl511_array`, the 511/512 step from the bit weights of
-bench `cdac_weights`) is -0.0029 to -0.0020 LSB over the three corners against +-0.2; the planted
-fault `tests/faults/msb_unit_typed_as_bit2.patch` (one MSB unit typed as a bit-2 unit) is caught by
-LVS.
+Figures of `signoff run signoff/pl_cdac.toml` on this drawing (2026-12-24, on 15c29fe with the
+attempt-3 drawing, SIGNOFF PASS): the kit's KLayout DRC deck clean; LVS by netgen, circuits match
+uniquely; area 14222 um2 (130.0 x 109.4 um); 434.2 fF of wiring capacitance in the C-only extraction.
+The row on the array alone (`dnl511_array`, the 511/512 step from the bit weights of bench
+`cdac_weights`) is -0.00029 to -0.00026 LSB over the three corners against +-0.2; the planted fault
+`tests/faults/msb_unit_typed_as_bit2.patch` (one MSB unit typed as a bit-2 unit) is caught by LVS.
 
-Neighbour coupling (design review L3). Every unit has exactly one other-side neighbour to its left or
-right, whatever its bit; what the script prints, per bit (both sides' units together, neighbour counts summed;
-sum x^2 and y^2 in pitches from the centre):
+Neighbour coupling (design review L3). A side's columns are of two kinds, outer (P beside the
+dummies, N beside P) and inner (P beside N, N beside N), and so are its rows (outer: beside the
+dummy rows); at the 511/512, 255/256 and 63/64 steps both halves hold as many units of each kind, so
+a coupling of any kind of neighbour scales with the weights. Each column's four tracks are counted
+from its bus side, so a track sits alike against its bus in every column. What the script prints,
+per bit (both sides' units together, neighbour counts summed; sum x^2 and y^2 in pitches from the
+centre):
 
 | Bit | Units | Up/down: same, other, dummy | Left/right: same, other, dummy | Sum x^2 | Sum y^2 |
 |---|---|---|---|---|---|
-| 3 | 16 | 24, 0, 8 | 12, 16, 4 | 84.0 | 20.0 |
-| 2 | 8 | 12, 0, 4 | 6, 8, 2 | 42.0 | 10.0 |
-| 1 | 4 | 6, 0, 2 | 2, 4, 2 | 37.0 | 5.0 |
-| 0 | 2 | 3, 0, 1 | 2, 2, 0 | 2.5 | 2.5 |
-| x | 2 | 3, 0, 1 | 2, 2, 0 | 2.5 | 2.5 |
+| 3 | 16 | 24, 0, 8 | 20, 8, 4 | 84.0 | 20.0 |
+| 2 | 8 | 12, 0, 4 | 10, 4, 2 | 42.0 | 10.0 |
+| 1 | 4 | 4, 0, 4 | 6, 2, 0 | 13.0 | 9.0 |
+| 0 | 2 | 4, 0, 0 | 2, 1, 1 | 14.5 | 0.5 |
+| x | 2 | 4, 0, 0 | 2, 1, 1 | 14.5 | 0.5 |
 
-The extraction's cross couplings, the same at every corner (from the extracted pl_cdac in the dnl
-runs of the sign-off run named under Results): C(topp, bn3, bn2, bn1, bn0, xn) = 58.7, 29.3, 14.7, 7.3, 7.3 aF and C(topn,
-bp3, bp2, bp1, bp0, xp) the same, so in proportion to the bits' weights (8 : 4 : 2 : 1 : 1): they
-scale the array's gain and leave the steps alone. Beside them C(topp, topn) = 3.85 fF, and the top
-plates' wiring to vss 41.8 fF (topp) and 26.2 fF (topn).
+The extraction's couplings (bench `cdac_weights` at tt, runs named in that failure note): each
+top plate to its own bits' bottom plates beyond the MIM, 702, 702, 707, 697 and 696 aF a unit on topp
+for bits 3 to 0 and Cx (705, 705, 714, 697, 696 on topn), so that the array alone gives -0.0003,
+-0.0001 and +0.0005 LSB at the 511/512, 255/256 and 63/64 steps with nominal devices;
+C(topp, bn3, bn2, bn1, bn0 and xn) = 29.3, 14.7, 0, 7.3, 7.3 aF and C(topn, bp3, bp2, bp1, bp0, xp) =
+29.3, 14.7, 14.7, 0, 0 aF, which balance at the three steps. Beside them C(topp, topn) = 1.78 fF, and
+the top plates' wiring to vss 24.9 fF (topp) and 18.1 fF (topn).
 
 ## The real-number model
 
@@ -171,8 +182,12 @@ design-review finding L1):
 
 - sampler, at smp's fall: vs = (1 + a1) vd - (tau0 + tau2 vd^2) dvd/dt + n_s, n_s Gaussian with
   sigma^2 = 2 kT / C_s; the held value drifts by droop x vs over a conversion;
-- array and strings: topp - topn = vs - 2 sum_k w_k (b_k - s_k) VREF' + w_x [(x_P - x_P(0)) -
-  (x_N - x_N(0))], zero while cal is high; each string output settles to its tap as
+- array and strings, a side each: the top plate keeps its charge from the sampling instant,
+  F_p(topp) = F_p(vcm + vs/2) - VREF' sum_k cb_p[k] (b_k - s_k) + cx_p (x_P - x_P(0)) and
+  F_n(topn) = F_n(vcm - vs/2) + VREF' sum_k cb_n[k] (b_k - s_k) + cx_n (x_N - x_N(0)), solved for the
+  plate's voltage through the piecewise-linear F (the plate's charge against its voltage, every bottom
+  plate held: the array, the wiring, the sampler's junctions and the comparator's inputs in reset);
+  topp - topn is zero while cal is high; each string output settles to its tap as
   x(c) = tap(c) + (x_prev - tap(c)) exp(-t / tau_s);
 - comparator, at strobe's rise: cmp = (topp - topn - v_trip(trim, half) + n_c > 0), v_trip from
   seven trip points by superposition, n_c Gaussian; cmp after tdec, rdy 0.2 ns later, no decision
@@ -185,7 +200,7 @@ at the bench's corner from block runs with the corner's models and the drawn arr
 
 | Deck | What it runs | Parameters |
 |---|---|---|
-| `array.sp` | pl_core, the sampler in hold and the comparator in reset (finding L2): the top plates held at 0.5 V while the MSB moves (its charge gives Cu), then floating while each bit moves alone and back, and the strings step from code 0 to 32 | VREF' at the array's pins, w0..w3, w_x, C_s a side, tau_s (the string output's error at 10 and 25 ns, the slower side) |
+| `array.sp` | pl_core, the sampler in hold and the comparator in reset (finding L2): the top plates held at 0.5 V (charge meters on their sources) while each bit moves alone and back and the strings step from code 0 to 32 and back; then held on topp = 0.5 + x, topn = 0.5 - x, a staircase of 0.05 V from topp = 0.05 to 0.95 V; then floating while each bit moves alone and back, and the strings step from code 0 to 32 (the cross-check of the charge model, and the strings' settling) | VREF' at the array's pins, cb_p, cb_n 0..3, cx_p, cx_n, qt_p, qt_n 0..18, C_s a side (the floating MSB), tau_s (the string output's error at 10 and 25 ns, the slower side); reported: Cp a side at 0.5 V and as the cp bench takes it, and the floating steps against the charge model (float_gap_lsb) |
 | `string.sp` | both strings, a DC sweep of all 64 codes | the 64 taps of each string |
 | `comp.sp` | pl_comp alone: seven trip points by bisection (code 16, the five trim bits toggled, the half step; 12 halvings of +-80 mV), then a timing run at code 16, the input 1 mV either side of the trip point | vt16, kt0..kt4, kh, tdec, and tint (the strobe to fp at 0.3 V) |
 | `noise.sp` | .noise on a copy of pl_comp's input stage (bias, tail source, strobe switch, the six fingers a side) with fp and fn held at 0.15 V; a StrongARM has no steady operating point in evaluation, so .noise cannot run on pl_comp itself | the white input-referred density; sigma = density x sqrt(1 / (2 tint)), an estimate |
@@ -198,13 +213,15 @@ key, an index out of range, a repeated or a missing entry stops the model.
 | Key | What |
 |---|---|
 | vref_a | VREF', the reference at the array's pins under the string current |
-| w 0..3, wx | the weights of b[0]..b[3] (bits 6..9) and of the extra unit, C_k / (C_side + Cp); ideal 2^k / 16 and 1/16 |
-| cs_f, temp_k | a side's sampling capacitance and the temperature, for kT/C (off with temp_k 0) |
+| cb_p, cb_n 0..3 | each side's held charge of b[0]..b[3] (bits 6..9) per volt of VREF', top plate at 0.5 V; ideal 2^k Cu |
+| cx_p, cx_n | each side's held charge of the string step per volt of its output; ideal Cu |
+| qt_p, qt_n 0..18 | each top plate's charge at 0.05 + 0.05 i V against 0.5 V, every bottom plate held and the core in its conversion state; rising with i; ideal 16 Cu (v - 0.5) |
+| cs_f, temp_k | a side's sampling capacitance (the floating MSB step) and the temperature, for kT/C (off with temp_k 0) |
 | a1, tau0, tau2 | the sampler's gain term and tracking error -(tau0 + tau2 vd^2) dvd/dt |
 | droop | change of the held difference over 360 ns per volt held (a leak toward zero is negative), in proportion to the time since the sampling instant |
 | tap_p 0..63, tap_n 0..63, tau_s | the strings' outputs at each code (P falls from VREFP, N rises from VREFN) and their settling time constant |
 | vt16, kt 0..4, kh | the trip point at trim 16 and half 0; its change with trim bit j of code 16 toggled (j < 4 set, j = 4 cleared); its change with half |
-| sn, tdec | the comparator's input-referred noise (off with 0) and the strobe-to-cmp time; rdy follows cmp by 0.2 ns if the strobe is still high, and falls 0.1 ns after the strobe falls, so that the controller's vote register, clocked by the same falling edge, still sees it |
+| sn, tdec | the comparator's input-referred noise (off with 0) and the strobe-to-cmp time; rdy follows cmp by 0.2 ns if the strobe is still high, and falls 0.1 ns after the strobe falls (`+t_rst=NS` sets this reset delay; the controller samples rdy only at its rise) |
 
 The sampler takes the input as a straight line through its last two updates when both lie within
 1 ns before the sampling instant (extrapolated to the instant, dvd/dt the secant), and as held
@@ -226,7 +243,9 @@ The controller's RTL benches (`benches/logic/run.sh`) run against pl_model with 
 parameters: `tb_pl_ctrl.sv` sets the comparator's offset per case by assigning the model's vt16 after
 it has loaded, checks every code that drdy presents against the reference SAR code of the model's
 held sample, and replaces cmp and rdy for one strobe (a late answer, no answer) or injects a ready
-pulse in track (R7); it prints `PASS N checks` or `FAIL n of N checks`. `tb_reset.sv` starts with
+pulse in track (R7); after each calibration step it checks the trim bit against its own count of the
+step's votes (with noise, and with steps that have no ready); it prints `PASS N checks` or `FAIL n of N checks`, and runs twice, with the model's
+comparator reset delay of 0.1 ns and with none (`+t_rst=0`). `tb_reset.sv` starts with
 RST_N unknown, low from 1 ns for three rising edges, then released through calibration and three
 frames, then asserted again in mid-conversion and released for a second calibration; at every clock
 edge after RST_N first falls it checks each of the 44 output bits as the edge comes and 0.1 ns after,
@@ -241,12 +260,12 @@ design, in a build folder (never the source tree), then times the routed design 
 at the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C) Liberty corner, each in its own OpenROAD
 session, with 5 % early and late derates, and prints the flow bench's figures. The constraints
 (`flow/pl_ctrl.sdc`) time clk at 42 MHz, which covers 28 MHz; rdy is a clock of its own on its
-port (the SAR register's), strobe is clk gated (held between 0.3 and 1.5 ns after clk), and the
-array's select outputs must settle 9 ns before the next strobe. `flow/config.mk` is the flow's design
-configuration (paths count from its own folder); `pre_cts.tcl` and `post_cts.tcl` release and keep the
-gates that the SDC holds around the clock tree and repair timing with the tree built;
-`make_tracks.tcl` and `fastroute.tcl` put the tracks on the cells' grid and hold back 30 % of each
-layer in global routing; `corner_sta.tcl` times one corner (environment: PL_RESULTS, the flow's
+port (the SAR register's and the calibration vote counter's), strobe is clk gated (within 1.5 ns
+of clk), and the array's select outputs must settle 9 ns before the next strobe. `flow/config.mk` is
+the flow's design configuration (paths count from its own folder); `pre_cts.tcl` and `post_cts.tcl`
+release and keep the gates that the SDC holds around the clock tree and repair timing with the tree
+built; `make_tracks.tcl` and `fastroute.tcl` put the tracks on the cells' grid and hold back 30 % of
+each layer in global routing; `corner_sta.tcl` times one corner (environment: PL_RESULTS, the flow's
 results folder; PL_SDC; PL_LIB; PL_CORNER; PL_OUT, a `key = value` file; PL_CHECKS=1 also counts the
 route DRC and antenna violations of 6_final.odb). The power bench's post script (`benches/power_post.py`)
 runs the same flow into its own run folder and OpenSTA's report_power on the routed netlist with its
@@ -359,19 +378,23 @@ The model's parameters from the block runs of the sndr bench (the dc bench's are
 - Cp is the whole top-plate load in hold, from a charge run on pl_core with the extracted array: the
   array's wiring (its own share above), the comparator's input in reset and the sampler's switches in
   hold. Its gain error (1/g - 1) is 5.6 to 7.0 %; the dc bench's fitted gain error (5.5 to 6.8 %)
-  holds the sampler's injection as well. Rows `core_cp` (at most 80 fF a side) and `core_fullscale`
-  (at least 0.94 V) are missed and open (`doc/failures/top-plate-parasitic-over-budget.md`).
-- The topp side of the array carries more wiring than topn (55 against 39 fF; to vss 41.8 against
-  26.2 fF in the extraction): the P buses run in three column gaps, two of them at the core's edges
-  beside the grounded dummies, the N buses in two. In the whole core the larger side is topp at tt
-  and ss_cold and topn at ff_hot; the cause of that swap was not traced.
+  holds the sampler's injection as well. In this run rows `core_cp` (at most 80 fF a side) and
+  `core_fullscale` (at least 0.94 V) were missed; the array's third drawing meets them at the three
+  corners (larger side 67.3, 66.4 and 76.3 fF, full scale 0.947 to 0.957 V;
+  `doc/failures/top-plate-parasitic-over-budget.md`, which names its runs).
+- In this run the topp side of the array carried more wiring than topn (55 against 39 fF): the P
+  buses ran in three column gaps, two of them beside the grounded dummies, the N buses in two. The
+  third drawing has two buses a side (array share 33.7 and 27.1 fF at tt). In the whole core the
+  larger side is topp at tt and ss_cold and topn at ff_hot: the comparator's tail floats in reset and
+  follows the falling input, so the rising side's input device sees its source and n-well move the
+  other way (the failure note above has the figures).
 - Calibration: 85 cycles at every corner; the trimmed offset over 30 seeds at tt is within
   +-0.31 LSB (row `cal_offset`), the untrimmed sigma in the same seeds 2.33 mV (`untrimmed_sigma`).
 - Mismatch of the drawn array over the 30 seeds (rows `sigma_step*`): 0.277 LSB at the 511/512 step,
   0.178 at 255/256, 0.090 at 63/64; over 300 seeds (`make mismatch`, `doc/mismatch.md`) 0.256,
   0.172 and 0.090. This is the datasheet's mismatch figure for the 511/512 step.
-- The block benches at the crossings of supply, temperature and process (`make crossings`) are in
-  `doc/crossings.md`; the solver settings of the dc, cal and power decks in `doc/solver-tolerance.md`.
+- The block benches and the whole converter's dc bench at the crossings of supply, temperature and
+  process (`make crossings`) are in `doc/crossings.md`; the solver settings of the dc, cal and power decks in `doc/solver-tolerance.md`.
 
 ## Set-up and use
 
@@ -387,7 +410,8 @@ corner give the real-number model its parameters and the model converts the same
 prints both sets of codes, the calibration cycles, the line's figures and gap_lsb (about 9 minutes
 of one core). `.ci/run` installs the Python packages (`requirements.txt`) and calls `make test`.
 Other targets, run outside CI: `make layout` (the array's GDS), `make layout-png` (its picture),
-`make crossings` (the block benches at the corner crossings, doc/crossings.md), `make mismatch` (the
+`make crossings` (the block benches and the whole converter's dc bench at the corner crossings,
+doc/crossings.md), `make mismatch` (the
 array's weights over 300 seeds, doc/mismatch.md), `make solver` (the dc and power decks against a
 reltol 1e-4 reference, doc/solver-tolerance.md), `make linearity` (DNL and INL over every code on the
 model at each corner, doc/linearity.md) and `make plots` (the datasheet's plots from those runs).

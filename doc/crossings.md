@@ -56,3 +56,15 @@ point at fs, 1.08 V, -40 C (`settle-floating-op.md`) and a rounding of the compa
 
 The sweep is not a sign-off (`signoff sim` prints so); two rows of the project's own keep the
 crossings in view, `string_settle_crossing` and `dnl511_array_crossing`, in this configuration only.
+
+## The whole converter at the crossings
+
+The dc bench (benches/dc.sp through benches/model/dc.py: the transistor core with the extracted array
+and the controller through d_cosim at 28 MHz, start-up calibration, then the six DC inputs of the
+specification's bench conditions, and the real-number model on the same inputs with that crossing's
+block parameters) runs at every crossing in the same `make crossings`; its rows `dc_line_crossing`
+and `model_agrees_crossing` repeat the locked rows dc_line and model_agrees there. The six codes of
+each run, from the transistors and from the model:
+
+<!-- dc codes: begin -->
+<!-- dc codes: end -->

@@ -19,9 +19,12 @@ Every figure names its source:
 Runs: **SO** is `signoff run signoff/paced_ladder.toml` (and `signoff/pl_cdac.toml`) on a clean
 clone of commit 0a59a09, 2026-12-24, 8 workers on 8 cores; **LIN** is `make linearity` on the same
 commit (the model at the three corners, `doc/linearity.md`); **MM** is `make mismatch`
-(`doc/mismatch.md`, 300 seeds). Corners: tt (typical, 1.2 V, 27 C), ss_cold (slow, 1.08 V, -40 C,
-worst-case passives), ff_hot (fast, 1.32 V, 85 C, best-case passives); the references are 1.0 V and
-0 V at every corner.
+(`doc/mismatch.md`, 300 seeds); **A3** is `signoff sim signoff/paced_ladder.toml cp --corner C` and
+`signoff run signoff/pl_cdac.toml` on the array's third drawing (on 15c29fe, 2026-12-24;
+`doc/failures/top-plate-parasitic-over-budget.md`), whose Cp and full scale replace those of SO; the
+other figures with the extracted array are SO's, on the earlier drawing. Corners: tt (typical,
+1.2 V, 27 C), ss_cold (slow, 1.08 V, -40 C, worst-case passives), ff_hot (fast, 1.32 V, 85 C,
+best-case passives); the references are 1.0 V and 0 V at every corner.
 
 ## Pins
 
@@ -108,8 +111,8 @@ P routed controller.
 | Offset error (the line at 0 V against 511.5) | -0.17 | 0.00 | -0.17 LSB | reported | E | SO, dc |
 | Gain error, the model on the same six inputs | 6.06 % | 5.55 % | 6.85 % | reported | M | SO, dc |
 | Model against transistors, six DC codes | 1 | 0 | 1 LSB | at most 1 | M against E | SO, dc |
-| Top-plate parasitic Cp, larger side (whole core in hold) | 82.7 fF | 88.2 fF | 88.3 fF | 80 fF (architecture; open) | E | SO, cp |
-| Full scale g x VREF that Cp leaves | +-0.941 V | +-0.947 V | +-0.934 V | +-0.94 V (architecture; open) | E | SO, cp |
+| Top-plate parasitic Cp, larger side (whole core in hold) | 67.3 fF | 66.4 fF | 76.3 fF | 80 fF (architecture) | E | A3, cp |
+| Full scale g x VREF that Cp leaves | +-0.953 V | +-0.957 V | +-0.947 V | +-0.94 V (architecture) | E | A3, cp |
 | Sampling capacitance a side (C_s, all top-plate loads) | 1400 fF | 1523 fF | 1280 fF | | E | SO, sndr (array.sp) |
 | SNDR, -1 dBFS near-Nyquist tone (995.6 kHz, 4096 samples) | 59.40 dB | 60.31 dB | 58.48 dB | at least 56; stretch 59 | M | SO, sndr |
 | SNDR of the sampled tone, the sampler alone (64 samples) | 82.2 dB | 78.2 dB | 82.9 dB | at least 66.7 (project) | S | SO, sampler |
@@ -133,7 +136,7 @@ P routed controller.
 | Controller timing at 42 MHz, 5 % derate: setup, hold slack | slow corner (1.08 V, 125 C): 0.466, 0.127 ns; fast corner (1.32 V, -40 C): 1.020, 0.048 ns | | | at least 0 | P | SO, flow |
 | Controller: route DRC, antenna, slew, capacitance, fanout violations | 0 | | | 0 | P | SO, flow |
 | Outputs unknown after reset | 0 | | | 0 | R | SO, logic |
-| Capacitor array (pl_cdac): area, DRC, LVS | 14188 um2 (130.0 x 109.1 um), DRC clean, LVS match | | | | layout | SO, pl_cdac.toml |
+| Capacitor array (pl_cdac): area, DRC, LVS | 14222 um2 (130.0 x 109.4 um), DRC clean, LVS match | | | | layout | A3, pl_cdac.toml |
 
 
 ## Plots
@@ -155,11 +158,12 @@ near-Nyquist tone (4096 samples, 2039 cycles, tt):
 
 ## Notes on the figures
 
-- **Gain and full scale.** The converter's gain is about 6 % above the ideal, because the top-plate
-  parasitic Cp (the array's wiring, the comparator's input and the sampler's switches in hold) scales
-  the DAC by g = 16 Cu / (16 Cu + Cp). The codes clip beyond about +-0.93 V (ff_hot) to +-0.95 V
-  (ss_cold). The six inputs of +-0.90 V and the -1 dBFS tone (0.891 V peak) stay inside. The gain
-  error moves with the corner (5.5 to 6.8 %); a system that needs an absolute scale calibrates it.
+- **Gain and full scale.** The converter's gain is about 5 to 6 % above the ideal, because the
+  top-plate parasitic Cp (the array's wiring, the comparator's input and the sampler's switches in
+  hold) scales the DAC by g = 16 Cu / (16 Cu + Cp). The codes clip beyond about +-0.947 V (ff_hot) to
+  +-0.957 V (ss_cold; run A3, +-0.934 to +-0.947 V in SO). The six inputs of +-0.90 V and the -1 dBFS
+  tone (0.891 V peak) stay inside. The gain error moves with the corner (5.5 to 6.8 % in SO); a
+  system that needs an absolute scale calibrates it.
 - **DNL and INL.** On transistors with the extracted array the DNL rows are judged at the three
   capacitor transitions only (specification); every code is judged on the model (run LIN), whose
   string taps, weights and comparator come from the same corner's transistor runs. The model's record
@@ -184,16 +188,15 @@ near-Nyquist tone (4096 samples, 2039 cycles, tt):
   controller's timing is closed at 42 MHz. The DAC's window after a decision in the routed controller
   is about 14.8 ns at 42 MHz (slow corner), against the 18 ns that the architecture planned; the
   transistor runs use a controller without gate delays.
-- **Temperature and supply** between the corners: the block benches at ten crossings of supply,
-  temperature and process are in `doc/crossings.md` (not the converter as a whole).
+- **Temperature and supply** between the corners: the block benches and the whole converter's dc
+  bench (calibration and the six DC codes) at ten crossings of supply, temperature and process are in
+  `doc/crossings.md`.
 
 
 ## Open items
 
 The project's list of open items is `signoff/pending`; those that a user of the macro should know:
 
-- Cp and full scale miss the architecture's targets (80 fF, +-0.94 V) at ff_hot: the gain error is
-  reported, the rows on the converter are met.
 - The comparator noise estimate is over its budget (0.25 mV) at tt and ff_hot, and the SNDR stretch
   figure (59 dB) is missed at ff_hot.
 - The controller draws 134 uA against a budget of 70 uA; the current row (250 uA) is met.

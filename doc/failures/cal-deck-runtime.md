@@ -1,4 +1,4 @@
-# Cal deck over its run-time budget (unmet)
+# Cal deck over its run-time budget
 
 Seen: the cal deck took 3.2 CPU-minutes a seed (architecture budget 1), 107 of the suite's 166.
 Attempt 1: shorter ramps (24 to 16 strobes untrimmed at 1.5 mV, 30 to 16 trimmed at 0.3 mV) and no
@@ -23,3 +23,26 @@ with 'timestep too small' and five others moved a trip point by one ramp step (t
 Cause: the deck is about 45,000 time points of 0.1 ns over 3.9 us (calibration alone is 3.0 us), at
 about 3.3 ms a point for some 250 PSP transistors; the comparator near its trip point needs the small
 step.
+Attempt 6 (2026-12-24, one run folder a seed, decks from signoff sim's run at tt, 8 cores shared with
+other work): where the points go. At gear, trtol 1 and 0.3 ns the deck took 147,000 Newton iterations
+on 49,000 time points (38,600 accepted, 10,300 rejected by the truncation test, none by Newton:
+itl4 = 40 changed nothing); loading the devices was 207 s of 252, and the string's 108 transistors,
+static through calibration, are a third of the 303 loaded. In a cycle of calibration about 190 of 300
+points sit at the clock's two edges (the strobe, the comparator's regeneration and reset, and the
+restarts after each breakpoint and bridge event, down to 0.3 ps), the rest at the largest step.
+Tried, against that setting (R), on seeds 5 and 14 unless named:
+- trapezoidal integration (T): 0.79 of R's iterations, R's trim codes and trip points;
+- trapezoidal, xtrtol 2: 0.70, the same; with 0.6 ns steps 0.63, the same on seeds 0, 5, 8, 14 and
+  27, but seed 19 stopped with 'timestep too small' at 0.66 us, as a near-balanced decision began to
+  regenerate after 150 ps steps of its integration (rejected);
+- trapezoidal, xtrtol 3: 0.66, the same; with 0.6 ns steps 0.59, no stop on seeds 0, 5, 8, 14, 19
+  and 27, but seed 14's trimmed trip point one ramp step off (0.2 against 0.6 mV) (rejected);
+- trapezoidal, xtrtol 2, 0.6 ns and the controller's outputs 100 ps after its inputs (d_cosim delay):
+  seed 14 stopped at 0.84 us (rejected);
+- trapezoidal, xtrtol 7: seed 14 stopped at 1.45 us, seed 5 ended at trim 15 against 14 (rejected);
+- gear with 0.6 ns steps alone: 0.94.
+Kept: T, the one change that left the truncation test as it was. The suite's figures for all 33
+runs are in doc/design_review.rst (CPU-minutes). Not met: a seed takes about 0.8 of what it took, not
+the half that 2 CPU-minutes asks for. Left to try: fewer events at the digital boundary (the clock
+into the controller as a digital source rather than a bridged analog one: each bridged crossing and
+each output event costs about ten time points).

@@ -11,3 +11,9 @@ Cause: Newton's method needs more than the default 100 iterations (itl1) for the
 the tighter tolerance on those seeds; the gmin and source steps start only after that limit.
 Fix: itl1 = 1000 in the cal deck. Seeds 3, 12, 14, 23 and 25 then pass the operating point, and seeds
 3 and 12 give trim codes and trip points (trim 16, untrimmed 1.0 mV, trimmed 0.2 mV).
+Follow-up (2026-12-24): the cause lay in the deck's start. d_cosim shows the wrapper's outputs only
+from the first clock edge, so the operating point was solved with every output of the controller at 0:
+the sampler off, the string's switches open, its sub string and output floating
+(dc-no-op-controller-outputs-at-zero.md). With the outputs whose measurement-phase value is 1 held
+there from t = 0 (benches/cal.sp), seeds 3, 12, 14, 23 and 25 reach their operating point within the
+default 100 iterations (dynamic gmin stepping, as seed 0 does), and the deck no longer sets itl1.
