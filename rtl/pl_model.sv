@@ -28,7 +28,7 @@ module pl_model (
     localparam int  N_QT    = 19;            // the top-plate charge table: v = V_QT0 + DV_QT i
     localparam real V_QT0   = 0.05;          // V
     localparam real DV_QT   = 0.05;          // V
-    real vref_a, cx_p, cx_n, cs_f, temp_k, a1, tau0, tau2, droop, tau_s, vt16, kh, sn, tdec;
+    real vref_a, cx_p, cx_n, cs_f, temp_k, a1, tau0, tau2, droop, tau_s, vt16, kh, kd, kcm, kw0, kw, sn, tdec;
     real cb_p [0:3];
     real cb_n [0:3];
     real qt_p [0:N_QT-1];
@@ -45,17 +45,17 @@ module pl_model (
     real xs_p, xs_n, t_str = 0.0;    // the outputs at the last change, and its time (ns)
 
     // required entries: one bit each, set when read
-    bit [13:0] got_s;     // the 14 scalars in the order of scalar_key()
+    bit [17:0] got_s;     // the 18 scalars in the order of scalar_key()
     bit [3:0]  got_cp, got_cn;
     bit [N_QT-1:0] got_qp, got_qn;
     bit [4:0]  got_kt;
     bit [63:0] got_tp, got_tn;
 
     function automatic int scalar_key(input string k);
-        string names [0:13];
+        string names [0:17];
         names = '{"vref_a", "cx_p", "cx_n", "cs_f", "temp_k", "a1", "tau0", "tau2", "droop", "tau_s",
-                  "vt16", "kh", "sn", "tdec"};
-        for (int i = 0; i < 14; i++) if (k == names[i]) return i;
+                  "vt16", "kh", "sn", "tdec", "kd", "kcm", "kw0", "kw"};
+        for (int i = 0; i < 18; i++) if (k == names[i]) return i;
         return -1;
     endfunction
 
@@ -64,7 +64,8 @@ module pl_model (
             0: vref_a = v;  1: cx_p = v;   2: cx_n = v;   3: cs_f = v;
             4: temp_k = v;  5: a1 = v;     6: tau0 = v;   7: tau2 = v;
             8: droop = v;   9: tau_s = v;  10: vt16 = v;  11: kh = v;
-            12: sn = v;     13: tdec = v;
+            12: sn = v;     13: tdec = v;  14: kd = v;    15: kcm = v;
+            16: kw0 = v;    17: kw = v;
         endcase
     endtask
 
@@ -272,18 +273,38 @@ module pl_model (
     endfunction
 
     // ---------------------------------------------------------------- comparator
-    // v_trip by superposition: vt16 + sum_j [trim_j differs from code 16's] kt_j + half kh
-    function automatic real v_trip(input logic [4:0] t, input logic h);
+    // The trip point at trim t, half h, after the previous decision d (the latch's state, cmp), at the
+    // top plates' common mode vcm, and, with the plates floating (cal low), at the word W on the DAC:
+    //   v_trip = vt16 + sum_j [t_j differs from code 16's] kt_j + h kh + d kd + kcm (vcm - VCM0)
+    //            + [floating] (kw0 + kw (W - 512) / 512)
+    // vt16 is the trip at code 16 with the latch holding 0 and the plates' common mode at VCM0, on
+    // ideal sources; kw0 + kw u is what the comparator's own kick at the strobe adds on the array's
+    // floating plates, the kick's charge coming back through the array from the bit drivers and the
+    // references, differently on the two sides as the word moves (W = 64 b + the string's code).
+    localparam real VCM0 = 0.5;              // V: the common mode at which vt16 and kt, kh are taken
+    function automatic real v_trip(input logic [4:0] t, input logic h, input logic d, input real vcm,
+                                   input bit floating, input int w);
         real v;
         v = vt16;
         for (int j = 0; j < 5; j++) if (t[j] != TRIM16[j]) v += kt[j];
         if (h) v += kh;
+        if (d) v += kd;
+        v += kcm * (vcm - VCM0);
+        if (floating) v += kw0 + kw * (real'(w) - 512.0) / 512.0;
         return v;
     endfunction
 
-    // the trip point at the controller's present trim and half
+    // the top plates' common mode: (topp + topn) / 2; while cal holds them, vmid (the P string's
+    // middle, tap 32)
+    function automatic real vcm_top();
+        if (cal) return tap_p[32];
+        return 0.5 * (top_p() + top_n());
+    endfunction
+
+    // the trip point at the controller's present trim and half, the latch's state, the plates and the
+    // word on the DAC
     function automatic real vtrip_now();
-        return v_trip(trim, half);
+        return v_trip(trim, half, cmp, vcm_top(), !cal, 64 * int'(b) + str_code);
     endfunction
 
     initial begin
@@ -291,14 +312,15 @@ module pl_model (
         rdy = 1'b0;
     end
 
-    // at strobe's rise: cmp = (topp - topn - v_trip + n_c > 0), set tdec later, rdy 0.2 ns after cmp;
+    // at strobe's rise: cmp = (topp - topn - v_trip(trim, half, cmp, vcm, W) + n_c > 0), with cmp the
+    // previous decision that the latch still holds; set tdec later, rdy 0.2 ns after cmp;
     // a strobe that falls first cancels both (no decision); its fall resets rdy
     int gen = 0;     // counts strobe edges: a pending decision is void once it has moved
     logic dec_val;
     always @(posedge strobe) if (loaded) begin
         real v;
         gen++;
-        v = vtop() - v_trip(trim, half);
+        v = vtop() - vtrip_now();
         if (sn > 0.0) v += sn * gauss();
         dec_val = (v > 0.0);
         fork

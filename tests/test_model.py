@@ -162,3 +162,61 @@ def test_bad_parameter_file_is_fatal(conv, tmp_path, case):
     res = conv(par, [f"+dc={dc}"], tmp_path / "codes.txt")
     assert res.returncode != 0, f"{case}: the model ran on a bad parameter file"
     assert "pl_model" in res.stdout + res.stderr
+
+
+def reference_with_memory(inputs, kd, kw0=0.0, kw=0.0, prev=0):
+    """The ideal SAR whose trip point is kd higher after a decision of 1 and kw0 + kw (T - 512) / 512
+    higher with the trial word T on the DAC: decision = (v - (T - 512) LSB - kd d_prev - kw0
+    - kw (T - 512) / 512 > 0), d_prev the comparator's last decision, also across frames (calibration
+    ends on a 0: trim bit 0's trial)."""
+    codes = []
+    for v in inputs:
+        code = 0
+        for bit in range(9, -1, -1):
+            trial = code | (1 << bit)
+            d = v - (trial - 512) * LSB - kd * prev - kw0 - kw * (trial - 512) / 512 > 0
+            if d:
+                code = trial
+            prev = int(d)
+        codes.append(code)
+    return codes
+
+
+def test_comparator_memory_and_common_mode(conv, tmp_path):
+    """kd (the trip point's shift after a decision of 1) acts through the latch's last decision: the
+    codes follow a SAR whose comparator repeats its decision, and differ from the ideal ones. kcm
+    (the trip point per volt of the plates' common mode) changes nothing with ideal parameters, where
+    both plates stay at 0.5 V on either side of every step."""
+    kd = 0.8e-3          # 0.41 LSB: below the half step's 1 mV, so calibration still keeps trim 16
+    inputs = [(k + f) * LSB for k in (-300, -64, -3, 0, 2, 37, 200, 447) for f in (0.05, 0.2, 0.35, 0.6, 0.95)]
+
+    def with_keys(kd_v, kcm_v, kw0_v=0.0, kw_v=0.0):
+        def edit(lines):
+            new = {"kd": kd_v, "kcm": kcm_v, "kw0": kw0_v, "kw": kw_v}
+            out = []
+            for ln in lines:
+                f = ln.split()
+                if f[:2] and f[0] in new and f[1] == "0":
+                    ln = f"{f[0]} 0 {new[f[0]]!r}"
+                out.append(ln)
+            return out
+        return edit
+
+    header, codes = convert_dc(conv, tmp_path, edited_par(tmp_path, "kd.par", with_keys(kd, 0.0)), inputs)
+    assert header.get("trim") == 16
+    assert codes == reference_with_memory(inputs, kd), "kd does not act as the previous decision's shift"
+    assert mismatches(inputs, codes), "kd = 0.41 LSB left every code ideal: the memory term is not applied"
+
+    header, codes = convert_dc(conv, tmp_path, edited_par(tmp_path, "kcm.par", with_keys(0.0, 10.0)), inputs)
+    assert header.get("trim") == 16
+    assert not mismatches(inputs, codes), "kcm moved a code although the ideal plates stay at 0.5 V"
+
+    # the kick's return on the floating plates: kw0 + kw (W - 512) / 512 with the trial word W, not in
+    # calibration (the plates held on vmid): there kw0 = 1.5 mV would lift the trip point of trim 16
+    # with half (-1 mV) above zero and clear trim bit 4
+    kw0, kw = 1.5e-3, 1.5e-3
+    header, codes = convert_dc(conv, tmp_path, edited_par(tmp_path, "kw.par", with_keys(0.0, 0.0, kw0, kw)),
+                               inputs)
+    assert header.get("trim") == 16, "the floating plates' term acted in calibration"
+    assert codes == reference_with_memory(inputs, 0.0, kw0, kw), "kw0, kw do not act with the word"
+    assert mismatches(inputs, codes), "kw0, kw left every code ideal: the word's term is not applied"

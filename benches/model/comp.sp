@@ -1,4 +1,5 @@
-model comp: the comparator's seven trip points, decision time and integration time
+model comp: the comparator's seven trip points, its memory of the previous decision, its change with the
+* common mode, decision time and integration time
 .options method=gear reltol=1e-4
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -6,8 +7,13 @@ vclk clk 0 pulse(0 {vdd} 2n 0.1n 0.1n 17.757n 35.714n)
 vd vd 0 dc 0
 va va 0 dc 0 pulse(-1m 1m 28n 0.1n 0.1n 35.614n 71.428n)
 ven en 0 dc 0
-binp inp 0 v=0.5+0.5*(v(vd)+v(en)*v(va))
-binn inn 0 v=0.5-0.5*(v(vd)+v(en)*v(va))
+* the inputs' common mode (0.5 V but in the common-mode runs)
+vcm vcm 0 dc 0.5
+* the first strobe's input in the memory runs: vpv until 24 ns (the reset after strobe 1), then vd alone
+vpv vpv 0 dc 0
+vpre pre 0 pwl(0 1 24n 1 24.1n 0)
+binp inp 0 v=v(vcm)+0.5*(v(vd)+v(en)*v(va)+v(pre)*v(vpv))
+binn inn 0 v=v(vcm)-0.5*(v(vd)+v(en)*v(va)+v(pre)*v(vpv))
 vc4 c4 0 dc 1
 vc3 c3 0 dc 0
 vc2 c2 0 dc 0
@@ -78,6 +84,100 @@ let kt2 = trips[4] - trips[0]
 let kt3 = trips[5] - trips[0]
 let kh = trips[6] - trips[0]
 
+* memory (code 16, half 0): strobe 1 decides +-20 mV (vpv), the input moves to vd in the reset that
+* follows, strobe 2 (37.7 ns) decides vd: its trip point after a 1 and after a 0. 11 halvings of
+* +-5 mV around vt16: 4.9 uV. The latch is the only state that outlives a reset on ideal sources;
+* the trip after a 0 here is the single strobe's vt16 (the .ic holds the latch at 0) within 5 uV.
+alter vc4 dc = 1
+alter vc3 dc = 0
+alter vc2 dc = 0
+alter vc1 dc = 0
+alter vc0 dc = 0
+alter vch dc = 0
+compose pvs values 0.02 0
+let pvs[1] = -0.02
+let tmem = vector(2)
+let ip = 0
+while ip < 2
+  alter vpv dc = pvs[ip]
+  let lo = trips[0] - 0.005
+  let hi = trips[0] + 0.005
+  let it = 0
+  while it < 11
+    let mid = (lo + hi)/2
+    alter vd dc = mid
+    tran 0.05n 56n
+    let vo = v(outp)[length(v(outp))-1]
+    if time[length(time)-1] < 55e-9
+      let nfail = nfail + 1
+    end
+    * strobe 1 must have decided the sign of vpv (outp read at 19 ns, before its reset)
+    let i19 = 0
+    while time[i19] < 19e-9
+      let i19 = i19 + 1
+    end
+    let v1 = v(outp)[i19]
+    if (v1 > 0.5) ne (pvs[ip] > 0)
+      let nfail = nfail + 1
+    end
+    set vos = "$&vo"
+    set tp = $curplot
+    setplot const
+    destroy $tp
+    if $vos > 0.5
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let it = it + 1
+  end
+  let tmem[ip] = (lo + hi)/2
+  let ip = ip + 1
+end
+alter vpv dc = 0
+let vt_after1 = tmem[0]
+let vt_after0 = tmem[1]
+let kd = tmem[0] - tmem[1]
+
+* common mode: the single strobe's trip at code 16 with the inputs' common mode at 0.40 and 0.60 V,
+* 11 halvings of +-5 mV around vt16. In a conversion the top plates sit at 0.498 to 0.509 V before the
+* strobes (benches/dc.sp at tt and ff_hot, doc/failures/model-comparator-memory.md); the wider span here lifts the
+* slope above the bisection's 4.9 uV
+compose cmv values 0.40 0.60
+let tcm = vector(2)
+let ic = 0
+while ic < 2
+  alter vcm dc = cmv[ic]
+  let lo = trips[0] - 0.005
+  let hi = trips[0] + 0.005
+  let it = 0
+  while it < 11
+    let mid = (lo + hi)/2
+    alter vd dc = mid
+    tran 0.05n 19.5n
+    let vo = v(outp)[length(v(outp))-1]
+    if time[length(time)-1] < 19e-9
+      let nfail = nfail + 1
+    end
+    set vos = "$&vo"
+    set tp = $curplot
+    setplot const
+    destroy $tp
+    if $vos > 0.5
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let it = it + 1
+  end
+  let tcm[ic] = (lo + hi)/2
+  let ic = ic + 1
+end
+alter vcm dc = 0.5
+let vt_cm40 = tcm[0]
+let vt_cm60 = tcm[1]
+let kcm = (tcm[1] - tcm[0]) / (cmv[1] - cmv[0])
+
 * timing: code 16, half 0, the input 1 mV either side of the trip point, alternating each strobe
 alter vc4 dc = 1
 alter vc3 dc = 0
@@ -101,6 +201,6 @@ end
 * integration time: strobe to the integrating node fp passing 0.3 V (the cross-coupled PMOS turn on)
 meas tran tfp2 when v(xdut.fp)=0.3 rise=2
 let tint = tfp2 - tr2
-print nfail vt16 kt0 kt1 kt2 kt3 kt4 kh tdec tint
+print nfail vt16 kt0 kt1 kt2 kt3 kt4 kh vt_after1 vt_after0 kd vt_cm40 vt_cm60 kcm tdec tint
 .endc
 .end

@@ -163,11 +163,28 @@ def block_params(run_dir):
     p["tap_n"] = need(s, [f"tap_n_{c}" for c in range(64)], "string")
 
     c = run_deck("comp", deck("comp"), run_dir, header, netlist)
-    nfail, vt16, kt0, kt1, kt2, kt3, kt4, kh, tdec, tint = need(
-        c, ["nfail", "vt16", "kt0", "kt1", "kt2", "kt3", "kt4", "kh", "tdec", "tint"], "comp")
+    nfail, vt16, kt0, kt1, kt2, kt3, kt4, kh, kd, kcm, tdec, tint = need(
+        c, ["nfail", "vt16", "kt0", "kt1", "kt2", "kt3", "kt4", "kh", "kd", "kcm", "tdec", "tint"], "comp")
     if nfail != 0:
-        raise BenchError(f"comp: {int(nfail)} bisection transients stopped early")
-    p.update(vt16=[vt16], kt=[kt0, kt1, kt2, kt3, kt4], kh=[kh], tdec=[tdec])
+        raise BenchError(f"comp: {int(nfail)} bisection transients stopped early or a first strobe missed")
+    p.update(vt16=[vt16], kt=[kt0, kt1, kt2, kt3, kt4], kh=[kh], kd=[kd], kcm=[kcm], tdec=[tdec])
+    # the memory and common-mode runs' trip points, in mV
+    after1, after0, cm40, cm60 = need(c, ["vt_after1", "vt_after0", "vt_cm40", "vt_cm60"], "comp")
+    rep.update(vt16_mv=vt16 * 1e3, vt_after1_mv=after1 * 1e3, vt_after0_mv=after0 * 1e3,
+               vt_cm40_mv=cm40 * 1e3, vt_cm60_mv=cm60 * 1e3)
+
+    # the trip point on the array's floating plates at words 32, 512, 992 (u = -15/16, 0, +15/16):
+    # v_trip - vt16 = kw0 + kw u by least squares (the u are symmetric about 0)
+    k = run_deck("kick", deck("kick"), run_dir, header, netlist)
+    nfail_k, vk32, vk512, vk992 = need(k, ["nfail", "vk32", "vk512", "vk992"], "kick")
+    if nfail_k != 0:
+        raise BenchError(f"kick: {int(nfail_k)} bisection transients stopped early")
+    u_end = 15.0 / 16.0
+    kw0 = (vk32 + vk512 + vk992) / 3.0 - vt16
+    kw = (vk992 - vk32) / (2.0 * u_end)
+    p.update(kw0=[kw0], kw=[kw])
+    rep.update(vk32_mv=vk32 * 1e3, vk512_mv=vk512 * 1e3, vk992_mv=vk992 * 1e3,
+               kick_lin_err_mv=(vk512 - vt16 - kw0) * 1e3)
 
     n = run_deck("noise", deck("noise"), run_dir, header, netlist)
     (dens,) = need(n, ["sn_density"], "noise")
@@ -217,7 +234,7 @@ def block_params(run_dir):
 
 
 ORDER = ["vref_a", "cb_p", "cb_n", "cx_p", "cx_n", "qt_p", "qt_n", "cs_f", "temp_k", "a1", "tau0", "tau2",
-         "droop", "tap_p", "tap_n", "tau_s", "vt16", "kt", "kh", "sn", "tdec"]
+         "droop", "tap_p", "tap_n", "tau_s", "vt16", "kt", "kh", "kd", "kcm", "kw0", "kw", "sn", "tdec"]
 
 # a comment for each line of the file: what the entry is, in its unit
 COMMENT = {
@@ -237,9 +254,13 @@ COMMENT = {
     "tap_p": "V: P string output at code {i}",
     "tap_n": "V: N string output at code {i}",
     "tau_s": "s: the strings' time constant, the slower side",
-    "vt16": "V: the comparator's trip point at trim code 16",
+    "vt16": "V: the comparator's trip point at trim code 16, the latch at 0, common mode 0.5 V",
     "kt": "V: trip point shift when trim bit {i} differs from code 16's",
     "kh": "V: trip point shift of the half step",
+    "kd": "V: trip point shift after a decision of 1 against after a 0 (strobe sequence)",
+    "kcm": "V/V: trip point change per volt of the inputs' common mode (0.40 to 0.60 V)",
+    "kw0": "V: trip point shift on the array's floating plates, at word 512 (the kick's return)",
+    "kw": "V: its change from word 512 to 1024, linear in the word (words 32, 512, 992)",
     "sn": "V rms: the comparator's input noise; 0 turns it off",
     "tdec": "s: strobe's rise to the decision",
 }

@@ -189,9 +189,12 @@ design-review finding L1):
   plate held: the array, the wiring, the sampler's junctions and the comparator's inputs in reset);
   topp - topn is zero while cal is high; each string output settles to its tap as
   x(c) = tap(c) + (x_prev - tap(c)) exp(-t / tau_s);
-- comparator, at strobe's rise: cmp = (topp - topn - v_trip(trim, half) + n_c > 0), v_trip from
-  seven trip points by superposition, n_c Gaussian; cmp after tdec, rdy 0.2 ns later, no decision
-  if the strobe falls first.
+- comparator, at strobe's rise: cmp = (topp - topn - v_trip + n_c > 0), n_c Gaussian, with
+  v_trip = vt16 + sum_j [trim_j differs from code 16's] kt_j + half kh + d kd + kcm (vcm - 0.5)
+  + [cal low] (kw0 + kw (W - 512) / 512), d the previous decision (the latch's state, cmp),
+  vcm = (topp + topn) / 2 (vmid, tap_p(32), while cal holds the plates) and W = 64 b + the string's
+  code, the word on the DAC; cmp after tdec, rdy 0.2 ns later, no decision if the strobe falls
+  first.
 
 It reads its parameters at time zero from a text file (`+par=`, one `key index value` a line, SI
 units) and draws its noise from a fixed seed (`+seed=`). `benches/model/params.py` makes that file
@@ -202,7 +205,8 @@ at the bench's corner from block runs with the corner's models and the drawn arr
 |---|---|---|
 | `array.sp` | pl_core, the sampler in hold and the comparator in reset (finding L2): the top plates held at 0.5 V (charge meters on their sources) while each bit moves alone and back and the strings step from code 0 to 32 and back; then held on topp = 0.5 + x, topn = 0.5 - x, a staircase of 0.05 V from topp = 0.05 to 0.95 V; then floating while each bit moves alone and back, and the strings step from code 0 to 32 (the cross-check of the charge model, and the strings' settling) | VREF' at the array's pins, cb_p, cb_n 0..3, cx_p, cx_n, qt_p, qt_n 0..18, C_s a side (the floating MSB), tau_s (the string output's error at 10 and 25 ns, the slower side); reported: Cp a side at 0.5 V and as the cp bench takes it, and the floating steps against the charge model (float_gap_lsb) |
 | `string.sp` | both strings, a DC sweep of all 64 codes | the 64 taps of each string |
-| `comp.sp` | pl_comp alone: seven trip points by bisection (code 16, the five trim bits toggled, the half step; 12 halvings of +-80 mV), then a timing run at code 16, the input 1 mV either side of the trip point | vt16, kt0..kt4, kh, tdec, and tint (the strobe to fp at 0.3 V) |
+| `comp.sp` | pl_comp alone: seven trip points by bisection (code 16, the five trim bits toggled, the half step; 12 halvings of +-80 mV); at code 16 the trip point of a second strobe after a first that decided +20 mV and one that decided -20 mV, and the single strobe's at a common mode of 0.40 and 0.60 V (11 halvings of +-5 mV each); then a timing run at code 16, the input 1 mV either side of the trip point | vt16, kt0..kt4, kh, kd, kcm, tdec, and tint (the strobe to fp at 0.3 V) |
+| `kick.sp` | pl_core with the sampler in hold and cal low, the word on the bits and the strings (32, 512, 992), the top plates held at 0.5 +- vt/2 by ideal switches and then floating, one strobe: the trip point by bisection (10 halvings of +-4 mV) at each word | kw0, kw by a straight line in u = (W - 512) / 512 (the comparator's kick at the strobe, returned through the array from the bit drivers and references; doc/failures/model-comparator-memory.md) |
 | `noise.sp` | .noise on a copy of pl_comp's input stage (bias, tail source, strobe switch, the six fingers a side) with fp and fn held at 0.15 V; a StrongARM has no steady operating point in evaluation, so .noise cannot run on pl_comp itself | the white input-referred density; sigma = density x sqrt(1 / (2 tint)), an estimate |
 | `sampler.sp` | pl_sampler into C_s: four DC frames (+-0.90, +-0.45 V), then 16 samples of a coherent 875 kHz tone at 0.891 V peak; held values 5 ns and 360 ns after each sampling instant | a1 (the DC frames' slope), droop, tau0 and tau2 fitted to the tone (finding L5, `measure.fit_tracking`) |
 
@@ -220,7 +224,9 @@ key, an index out of range, a repeated or a missing entry stops the model.
 | a1, tau0, tau2 | the sampler's gain term and tracking error -(tau0 + tau2 vd^2) dvd/dt |
 | droop | change of the held difference over 360 ns per volt held (a leak toward zero is negative), in proportion to the time since the sampling instant |
 | tap_p 0..63, tap_n 0..63, tau_s | the strings' outputs at each code (P falls from VREFP, N rises from VREFN) and their settling time constant |
-| vt16, kt 0..4, kh | the trip point at trim 16 and half 0; its change with trim bit j of code 16 toggled (j < 4 set, j = 4 cleared); its change with half |
+| vt16, kt 0..4, kh | the trip point at trim 16 and half 0 (latch at 0, common mode 0.5 V); its change with trim bit j of code 16 toggled (j < 4 set, j = 4 cleared); its change with half |
+| kd, kcm | the trip point after a decision of 1 minus that after a 0 (a strobe sequence; the model adds kd when the latch holds 1); its change per volt of the inputs' common mode, the slope from 0.40 to 0.60 V (the plates sit at 0.498 to 0.509 V before the strobes of a conversion at tt and ff_hot) |
+| kw0, kw | with the plates floating (cal low), the trip point on the array's plates less vt16 at word 512, and its change from word 512 to 1024 (the model adds kw0 + kw (W - 512) / 512, W = 64 b + the string's code) |
 | sn, tdec | the comparator's input-referred noise (off with 0) and the strobe-to-cmp time; rdy follows cmp by 0.2 ns if the strobe is still high, and falls 0.1 ns after the strobe falls (`+t_rst=NS` sets this reset delay; the controller samples rdy only at its rise) |
 
 The sampler takes the input as a straight line through its last two updates when both lie within

@@ -79,3 +79,6 @@ decision and the top plates' common mode, which by the last decision sits 1.5 to
 charge model's (charge that both plates gain during the decisions, not traced here); the model's
 comparator has one trip point (vt16 = +0.02 mV at tt, from pl_comp alone on ideal sources at 0.5 V). That is the comparator's
 part of the model, not the array's.
+Traced and fixed in model-comparator-memory.md: the comparator keeps no memory of its decision; the
+trip point moves with the word on the DAC (the comparator's kick on the floating plates, returned
+differently to the two sides), and the plates' common-mode rise at the strobe is that kick.
