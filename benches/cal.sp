@@ -84,6 +84,11 @@ xcomp topp topn strobe t4 t3 t2 t1 t0 half cmp cmpn rdy vdd 0 pl_comp
 btrim trimc 0 v = (v(t4)>{vdd/2} ? 16 : 0) + (v(t3)>{vdd/2} ? 8 : 0) + (v(t2)>{vdd/2} ? 4 : 0)
 + + (v(t1)>{vdd/2} ? 2 : 0) + (v(t0)>{vdd/2} ? 1 : 0)
 
+* the comparator's output latch (a NAND set-reset pair) starts with q low: solved free, the operating
+* point leaves it at its metastable point (q = qb, about VDD/2), which trapezoidal integration does not
+* damp (doc/failures/dc-latch-metastable-start.md)
+.ic v(xcomp.q)=0 v(xcomp.qb)={vdd}
+
 * Trapezoidal integration at reltol 1e-4 with steps of at most 0.3 ns: the trim codes and both trip
 * points of gear (the earlier setting) on seeds 5 and 14, in 0.79 of its Newton iterations. Looser
 * truncation (xtrtol 2 or 7: ngspice lowers trtol to 1 in a deck with XSPICE A devices unless xtrtol sets

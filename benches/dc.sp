@@ -70,6 +70,11 @@ bcode code 0 v = (v(d9)>{vdd/2} ? 512 : 0) + (v(d8)>{vdd/2} ? 256 : 0) + (v(d7)>
 btrim trimc 0 v = (v(t4)>{vdd/2} ? 16 : 0) + (v(t3)>{vdd/2} ? 8 : 0) + (v(t2)>{vdd/2} ? 4 : 0)
 + + (v(t1)>{vdd/2} ? 2 : 0) + (v(t0)>{vdd/2} ? 1 : 0)
 
+* the comparator's output latch (a NAND set-reset pair) starts with q low: solved free, the operating
+* point leaves it at its metastable point (q = qb, about VDD/2), which trapezoidal integration does not
+* damp (doc/failures/dc-latch-metastable-start.md)
+.ic v(xcore.xcomp.q)=0 v(xcore.xcomp.qb)={vdd}
+
 * Trapezoidal integration at reltol 1e-4 with steps of at most 0.3 ns, the truncation test at ngspice's
 * trtol for decks with XSPICE devices (1): with xtrtol 7 (trtol 7), a decision near the comparator's trip
 * point, which calibration makes by design, stopped the run with 'timestep too small' (four of the six

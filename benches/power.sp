@@ -49,6 +49,11 @@ xcore vinp vinn vrefp vrefn smp bst cal strobe b3 b2 b1 b0
 + sm0 sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8
 + t4 t3 t2 t1 t0 half cmp cmpn rdy vdd 0 pl_core
 
+* the comparator's output latch (a NAND set-reset pair) starts with q low: solved free, the operating
+* point leaves it at its metastable point (q = qb, about VDD/2), which trapezoidal integration does not
+* damp (doc/failures/dc-latch-metastable-start.md)
+.ic v(xcore.xcomp.q)=0 v(xcore.xcomp.qb)={vdd}
+
 * reltol 1e-3 (the current moved by 0.013 % against reltol 1e-4 at 0.1 ns, doc/solver-tolerance.md);
 * trapezoidal at ngspice's trtol for XSPICE decks (1): xtrtol 7 stopped the dc deck at decisions near
 * the trip point (doc/failures/dc-timestep-calibration-strobe-ff-wcs.md)
