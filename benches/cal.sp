@@ -85,17 +85,16 @@ btrim trimc 0 v = (v(t4)>{vdd/2} ? 16 : 0) + (v(t3)>{vdd/2} ? 8 : 0) + (v(t2)>{v
 + + (v(t1)>{vdd/2} ? 2 : 0) + (v(t0)>{vdd/2} ? 1 : 0)
 
 * the comparator's output latch (a NAND set-reset pair) starts with q low: solved free, the operating
-* point leaves it at its metastable point (q = qb, about VDD/2), which trapezoidal integration does not
-* damp (doc/failures/dc-latch-metastable-start.md)
+* point leaves it at its metastable point (q = qb, about VDD/2), which the solver need
+* not leave (doc/failures/dc-latch-metastable-start.md)
 .ic v(xcomp.q)=0 v(xcomp.qb)={vdd}
 
-* Trapezoidal integration at reltol 1e-4 with steps of at most 0.3 ns: the trim codes and both trip
-* points of gear (the earlier setting) on seeds 5 and 14, in 0.79 of its Newton iterations. Looser
-* truncation (xtrtol 2 or 7: ngspice lowers trtol to 1 in a deck with XSPICE A devices unless xtrtol sets
-* it) stopped with 'timestep too small' at a near-balanced decision, and reltol 1e-3 stopped too
-* (doc/failures/cal-deck-runtime.md). With the reset state from t = 0 (above), the operating point
-* converges within the default 100 Newton iterations (doc/failures/cal-op-iterations.md).
-.options method=trap reltol=1e-4
+* gear at reltol 1e-4 with steps of at most 0.3 ns and ngspice's trtol for decks with XSPICE devices (1):
+* trapezoidal integration was faster but stopped with 'timestep too small' on two of 33 runs of the
+* array's third drawing, looser truncation (xtrtol 2, 3 or 7) stopped runs or moved trip points, and
+* reltol 1e-3 stopped too (doc/failures/cal-deck-runtime.md). With the reset state from t = 0 (above),
+* the operating point converges within the default 100 Newton iterations (cal-op-iterations.md).
+.options method=gear reltol=1e-4
 .tran 0.1n {tt1 + 20n} 0 0.3n
 .save v(cmp) v(cdone) v(clk_a) v(rst_a) v(trimc)
 .csparam tclkv = {tclk}

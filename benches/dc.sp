@@ -71,16 +71,16 @@ btrim trimc 0 v = (v(t4)>{vdd/2} ? 16 : 0) + (v(t3)>{vdd/2} ? 8 : 0) + (v(t2)>{v
 + + (v(t1)>{vdd/2} ? 2 : 0) + (v(t0)>{vdd/2} ? 1 : 0)
 
 * the comparator's output latch (a NAND set-reset pair) starts with q low: solved free, the operating
-* point leaves it at its metastable point (q = qb, about VDD/2), which trapezoidal integration does not
-* damp (doc/failures/dc-latch-metastable-start.md)
+* point leaves it at its metastable point (q = qb, about VDD/2), which the solver need
+* not leave (doc/failures/dc-latch-metastable-start.md)
 .ic v(xcore.xcomp.q)=0 v(xcore.xcomp.qb)={vdd}
 
-* Trapezoidal integration at reltol 1e-4 with steps of at most 0.3 ns, the truncation test at ngspice's
-* trtol for decks with XSPICE devices (1): with xtrtol 7 (trtol 7), a decision near the comparator's trip
-* point, which calibration makes by design, stopped the run with 'timestep too small' (four of the six
-* runs with the array's third drawing); reltol 1e-3 moved two codes at ff_hot (doc/solver-tolerance.md,
-* doc/failures/dc-timestep-calibration-strobe-ff-wcs.md)
-.options method=trap reltol=1e-4
+* gear at reltol 1e-4 with steps of at most 0.3 ns, the truncation test at ngspice's trtol for decks
+* with XSPICE devices (1): with xtrtol 7 (trtol 7), a decision near the comparator's trip point, which
+* calibration makes by design, stopped four of the six runs of the array's third drawing with 'timestep
+* too small'; trapezoidal integration stopped one; reltol 1e-3 moved two codes at ff_hot
+* (doc/solver-tolerance.md, doc/failures/dc-timestep-calibration-strobe-ff-wcs.md)
+.options method=gear reltol=1e-4
 .tran 0.1n {tf0 + 85*tclk} 0 0.3n
 .save v(code) v(drdy) v(cdone) v(rst_a) v(clk_a) v(trimc)
 

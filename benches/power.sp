@@ -50,14 +50,14 @@ xcore vinp vinn vrefp vrefn smp bst cal strobe b3 b2 b1 b0
 + t4 t3 t2 t1 t0 half cmp cmpn rdy vdd 0 pl_core
 
 * the comparator's output latch (a NAND set-reset pair) starts with q low: solved free, the operating
-* point leaves it at its metastable point (q = qb, about VDD/2), which trapezoidal integration does not
-* damp (doc/failures/dc-latch-metastable-start.md)
+* point leaves it at its metastable point (q = qb, about VDD/2), which the solver need
+* not leave (doc/failures/dc-latch-metastable-start.md)
 .ic v(xcore.xcomp.q)=0 v(xcore.xcomp.qb)={vdd}
 
 * reltol 1e-3 (the current moved by 0.013 % against reltol 1e-4 at 0.1 ns, doc/solver-tolerance.md);
-* trapezoidal at ngspice's trtol for XSPICE decks (1): xtrtol 7 stopped the dc deck at decisions near
-* the trip point (doc/failures/dc-timestep-calibration-strobe-ff-wcs.md)
-.options method=trap reltol=1e-3
+* gear at ngspice's trtol for XSPICE decks (1): xtrtol 7 stopped the dc deck at decisions near the trip
+* point, trapezoidal integration stopped the cal and dc decks (doc/failures/dc-timestep-calibration-strobe-ff-wcs.md)
+.options method=gear reltol=1e-3
 .tran 0.1n {tf0 + 127*tclk}
 .save i(vvdd) i(vrefp) v(cdone) v(clk_a) v(rst_a)
 .csparam tclkv = {tclk}
