@@ -79,7 +79,7 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results
      - the run-time budget covered one transient, not the suite
      - moderate
      - budgets for the whole-converter transient, the cal seeds and the suite
-     - the CPU-minutes table below: the suite took 193.6 CPU-minutes against 150 and a cal seed about 3.7 against 1 (open in ``signoff/pending``: budget_runtime_suite, budget_runtime_cal_seed; ``doc/failures/cal-deck-runtime.md``); the whole-converter transient of the power bench 7.5 against 6 (budget_runtime_power)
+     - the CPU-minutes table below: the suite took 215.6 CPU-minutes against 140 and a cal seed about 3.4 against about 2 (CI of 9c29ace; the converter decks at trtol 1 after xtrtol 7 stopped them) (open in ``signoff/pending``: budget_runtime_suite, budget_runtime_cal_seed; ``doc/failures/cal-deck-runtime.md``); the whole-converter transient of the power bench 9.0 against 6 (budget_runtime_power)
    * - C1
      - the boosted sampler overstressed the gate oxide at the start of tracking (about 2.2 V)
      - serious
@@ -148,29 +148,28 @@ the suite at most 150.
 
 .. cpu-minutes: begin
 
-From the sign-off run on a clean clone of commit 0a59a09, 2026-12-24 (signoff run of both configurations, 8 workers on 8 cores; paced_ladder took 1640 s of wall time); the pl_cdac line is the sum of the five checks' times that signoff printed (DRC 6 s, LVS 1 s, extraction 1 s, its row 4 s, its fault 2 s).
+From the CI run (.ci/run) on a clean clone of commit 9c29ace, 2026-12-24, empty HOME, 8 workers on 8 cores, 1802 s of wall time; paced_ladder SIGNOFF PASS, pl_cdac SIGNOFF PASS.
 
-===============================================  ====  ===========  =========
-Bench                                            Runs  CPU-minutes  Longest
-===============================================  ====  ===========  =========
-cal                                                33        123.6       3.97
-dc                                                  6         36.9       7.45
-power                                               1          7.5       7.53
-sndr                                                3          4.6       1.68
-comp                                                3          4.2       1.50
-comp_vos                                           33          3.9       0.15
-sampler                                             3          3.3       1.14
-dnl                                                 3          2.8       0.96
-cdac_weights                                       30          1.5       0.07
-sampler_dc                                          3          1.5       0.51
-flow                                                1          1.2       1.20
-settle                                              3          1.2       0.40
-cp                                                  3          1.0       0.33
-pl_cdac.toml (DRC, LVS, extraction, row, fault)     1          0.2       0.23
-cdac                                                3          0.1       0.04
-rstring                                             3          0.1       0.02
-logic                                               1          0.0       0.00
-whole suite                                       133        193.6
-===============================================  ====  ===========  =========
+============  ====  ===========  =========
+Bench         Runs  CPU-minutes  Longest
+============  ====  ===========  =========
+cal             33        111.3       3.73
+dc               6         61.9      13.09
+sndr             3         14.0       4.78
+power            1          9.0       9.03
+comp             3          4.2       1.48
+comp_vos        33          3.4       0.13
+sampler          3          2.8       1.00
+dnl              3          2.8       0.99
+cdac_weights    30          1.5       0.06
+sampler_dc       3          1.3       0.44
+flow             1          1.3       1.28
+cp               3          1.0       0.41
+settle           3          1.0       0.37
+cdac             3          0.1       0.03
+rstring          3          0.0       0.02
+logic            1          0.0       0.01
+whole suite    132        215.6
+============  ====  ===========  =========
 
 .. cpu-minutes: end

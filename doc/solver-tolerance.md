@@ -53,20 +53,18 @@ the 0.3 ns step it gave the trip points and trim code of reltol 1e-4 at 0.1 ns o
 there (seed 19). So no faster setting is kept for it, and it was not run again here. Not run: the cal
 deck at reltol 1e-4 and 0.1 ns for all 30 seeds and the three corners.
 
-Later (2026-12-24): the cal deck runs trapezoidal integration at reltol 1e-4 with steps of at most
-0.3 ns. Against gear at the same settings it gave the same trim codes and trip points on seeds 5 and
-14, and over the 30 seeds at tt (signoff sim signoff/paced_ladder.toml cal --samples 30, build/calT)
-trimmed offsets within +-0.3072 LSB and an untrimmed sigma of 2.333 mV, the README's figures of the
-sign-off run of 0a59a09 to their precision (+-0.31 LSB, 2.33 mV), with no run stopped, in 0.79 of gear's Newton iterations. Looser truncation
-(xtrtol 2, 3 or 7) stopped runs or moved a trip point (doc/failures/cal-deck-runtime.md, attempt 6).
+Later (2026-12-24): trapezoidal integration at reltol 1e-4 and 0.3 ns gave the same figures on the
+30 seeds at tt with the old drawing (build/calT), but stopped two of the 33 runs in the sign-off run
+of the array's third drawing; the deck stays at gear (doc/failures/cal-deck-runtime.md, attempt 6).
 
 ## Later: the dc and power decks at trtol 1
 
 With the array's third drawing, four of the six dc runs of the sign-off configuration stopped with
 'timestep too small' at decisions near the comparator's trip point under xtrtol 7
-(doc/failures/dc-timestep-calibration-strobe-ff-wcs.md). Both decks now run trapezoidal integration
-without xtrtol (trtol 1, ngspice's setting for decks with XSPICE devices): dc at reltol 1e-4 with
-steps of at most 0.3 ns, power at reltol 1e-3. All six dc runs and the power run passed (signoff sim
-signoff/paced_ladder.toml dc power, 2026-12-24, build/dcT); the two dc runs that had passed under
-xtrtol 7 (ss_cold and ff_hot at 42 MHz, build/dcM) gave the same codes. The reference runs of the
+(doc/failures/dc-timestep-calibration-strobe-ff-wcs.md). Both decks now run without xtrtol (trtol 1,
+ngspice's setting for decks with XSPICE devices), gear as before: dc at reltol 1e-4 with steps of at
+most 0.3 ns, power at reltol 1e-3. Trapezoidal integration at trtol 1 passed the six dc runs and the
+power run once (build/dcT; the two dc runs that had passed under xtrtol 7, ss_cold and ff_hot at 42
+MHz, gave the same codes) but stopped the ss_cold 42 MHz run in the sign-off run of b4d472f, so gear
+stays. The reference runs of the
 table above (gear, reltol 1e-4, 0.1 ns) were not repeated with the new drawing.

@@ -41,8 +41,11 @@ Tried, against that setting (R), on seeds 5 and 14 unless named:
   seed 14 stopped at 0.84 us (rejected);
 - trapezoidal, xtrtol 7: seed 14 stopped at 1.45 us, seed 5 ended at trim 15 against 14 (rejected);
 - gear with 0.6 ns steps alone: 0.94.
-Kept: T, the one change that left the truncation test as it was. The suite's figures for all 33
-runs are in doc/design_review.rst (CPU-minutes). Not met: a seed takes about 0.8 of what it took, not
-the half that 2 CPU-minutes asks for. Left to try: fewer events at the digital boundary (the clock
-into the controller as a digital source rather than a bridged analog one: each bridged crossing and
-each output event costs about ten time points).
+T then ran the 30 seeds and the three corners once (signoff sim signoff/paced_ladder.toml cal, build/calT,
+old drawing: no stop, trimmed offsets within +-0.3072 LSB, untrimmed sigma 2.333 mV, 2.94 minutes a
+run with five at a time), but in the sign-off run of the array's third drawing (CI of b4d472f) seed 14
+stopped at 41 ns and ss_cold at 0.67 us with 'timestep too small': rejected. The deck is back at gear,
+reltol 1e-4, trtol 1 and 0.3 ns (R), now without itl1 (cal-op-iterations.md). Not met: a seed takes
+what it took before. Left to try: fewer events at the digital boundary (the clock into the controller
+as a digital source rather than a bridged analog one: each bridged crossing and each output event
+costs about ten time points).

@@ -30,11 +30,9 @@ runs of the dc bench in the sign-off configuration (tt, ss_cold and ff_hot at 28
 stopped the same way, in calibration or in a conversion, each at a near-balanced decision (signoff sim
 signoff/paced_ladder.toml dc, 2026-12-24, build/dcM). The start had only moved which decisions landed
 close to the trip point; the cause is the deck's truncation test.
-Fix: the dc deck's truncation test back at ngspice's trtol for decks with XSPICE devices (1, xtrtol
-no longer set to 7), a tighter setting, not a looser one, with trapezoidal integration in place of
-gear to win back part of the run time (the cal deck's setting, which ran its 33 runs without a stop:
-cal-deck-runtime.md, attempt 6). All six runs then pass, with the codes of the two runs that had
-passed at xtrtol 7 (ss_cold and ff_hot at 42 MHz) unchanged (signoff sim signoff/paced_ladder.toml dc
-power, 2026-12-24, build/dcT); the power deck, which held xtrtol 7 as well, runs trapezoidal at trtol
-1 too. The cost: a 42 MHz run takes 8.3 minutes against 5.3, the power run 11.8 against 7.5 (budget
-rows in signoff/pending).
+Fix: the dc and power decks' truncation test back at ngspice's trtol for decks with XSPICE devices
+(1, xtrtol no longer set to 7), a tighter setting, not a looser one, gear as before (the cal deck's
+setting, which ran its 33 runs without a stop in the CI of 18fa264). Trapezoidal integration at trtol
+1, tried to win back run time, passed the six runs once (signoff sim signoff/paced_ladder.toml dc
+power, 2026-12-24, build/dcT) but stopped the ss_cold 42 MHz run in the CI of b4d472f: not kept. The
+cost: the dc and power runs take about 1.5 times as long (budget rows in signoff/pending).

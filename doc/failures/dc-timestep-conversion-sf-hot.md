@@ -19,5 +19,5 @@ First fix: the deck's defined start (dc-no-op-controller-outputs-at-zero.md); wi
 six codes: 23, 218, 414, 609, 804, 1000, inl 0.39 LSB (signoff sim sweeps/crossings.toml dc --corner
 ff_wcs,sf_1v32_hot, 2026-12-24, build/xdc_ff).
 Fix: the same event stopped four sign-off runs with the array's third drawing, and the dc deck's
-truncation test is now back at trtol 1 with trapezoidal integration
+truncation test is now back at trtol 1
 (dc-timestep-calibration-strobe-ff-wcs.md). No tolerance was loosened.
