@@ -1,4 +1,5 @@
 * ctrl_start: the controller's reset state from the first instant
+.param tpor = {td + tclk/4}
 * d_cosim hands ngspice a Verilog output only once the Verilog has run, at the first change of an
 * input (the first clock edge at td), and the bridges start at 0: through the operating point and
 * up to td every output of the controller would sit at 0, with cal and smp low (both top plates
@@ -8,7 +9,6 @@
 * that value from t = 0 until a quarter cycle after the first clock edge, by which time the
 * controller shows the same reset values itself. The deck's bridges drive those seven outputs as
 * *_c; the sources below give the core the larger of the bridge and the start level.
-.param tpor = {td + tclk/4}
 vpor por 0 pwl(0 {vdd} {tpor} {vdd} {tpor+0.1n} 0)
 bporc cal 0 v = max(v(cal_c), v(por))
 bporh half 0 v = max(v(half_c), v(por))

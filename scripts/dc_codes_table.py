@@ -1,15 +1,14 @@
-"""Writes the whole converter's six codes at each corner of a run of the dc bench into a document.
-
-Reads the figures that benches/model/dc.py prints (NAME = VALUE lines of command.log) in each corner's
-folder of the run, and replaces what stands between the markers '<!-- dc codes: begin -->' and
-'<!-- dc codes: end -->' with a table (transistors and model, trim code, inl_lsb, gap_lsb) under a
-line naming the run. A corner folder without all its figures is an error, never a blank row.
-"""
+"""Writes the whole converter's six codes at each corner of a run of the dc bench into a document."""
 import argparse
 import os
 import re
 import sys
 
+
+# Reads the figures that benches/model/dc.py prints (NAME = VALUE lines of command.log) in each corner's
+# folder of the run, and replaces what stands between the markers '<!-- dc codes: begin -->' and
+# '<!-- dc codes: end -->' with a table (transistors and model, trim code, inl_lsb, gap_lsb) under a
+# line naming the run. A corner folder without all its figures is an error, never a blank row.
 BEGIN = "<!-- dc codes: begin -->"
 END = "<!-- dc codes: end -->"
 NEED = (["cycles", "trim_code"] + [f"code{i}" for i in range(1, 7)] + [f"model_code{i}" for i in range(1, 7)]

@@ -1,5 +1,4 @@
-model comp: the comparator's seven trip points, its memory of the previous decision, its change with the
-* common mode, decision time and integration time
+model comp: the comparator's trip points (trim, previous decision, common mode) and its timing
 .options method=gear reltol=1e-4
 vdd vdd 0 {vdd}
 vss vss 0 0
