@@ -16,7 +16,7 @@ PYTHON    ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 BUILD     := build
 
-RTL      := rtl/pl_strdec.sv rtl/pl_ctrl.sv
+RTL      := rtl/pl_strdec.sv rtl/pl_offcal.sv rtl/pl_ctrl.sv
 COSIM    := $(BUILD)/cosim/pl_ctrl.vvp $(BUILD)/cosim/ctrl_vcd.vvp $(BUILD)/cosim/cal_wrap.vvp \
             $(BUILD)/cosim/dnl_seq.vvp
 GDS      := $(BUILD)/layout/pl_cdac.gds

@@ -13,8 +13,8 @@ cal: start-up calibration and the comparator's trip point
 * RST_N rises half a cycle before a clock edge, 40 ns after ramp 1
 .param ke = {ceil((tu1 + 40n - td) / tclk)}
 .param trst = {td + (ke - 0.5)*tclk}
-* edge 1 after the release is td + ke tclk; edge 85 (cal_done) is td + (ke + 84) tclk
-.param tcd = {td + (ke + 84)*tclk}
+* edge 1 after the release is td + ke tclk; edge 45 (cal_done) is td + (ke + 44) tclk
+.param tcd = {td + (ke + 44)*tclk}
 * ramp 2 (trimmed): nt strobes across +-rt; the bench takes the comparator back 10 ns after cal_done
 .param rt = 2.4m
 .param nt = 12

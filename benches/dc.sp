@@ -5,8 +5,8 @@ dc: six DC inputs after calibration
 .param td = 20n
 * RST_N rises half a cycle before edge 3 of the clock, so the first edge after it is td + 3 tclk
 .param trst = {td + 2.5*tclk}
-* frame k starts at td + (87 + 14 k) tclk: edge 85 after the release ends calibration
-.param tf0 = {td + 87*tclk}
+* frame k starts at td + (47 + 14 k) tclk: edge 45 after the release ends calibration
+.param tf0 = {td + 47*tclk}
 .param v1 = -0.90
 .param v2 = -0.54
 .param v3 = -0.18

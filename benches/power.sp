@@ -4,7 +4,7 @@ power: supply and reference current at 2 MS/s
 .param tclk = {1/fclk}
 .param td = 20n
 .param trst = {td + 2.5*tclk}
-.param tf0 = {td + 87*tclk}
+.param tf0 = {td + 47*tclk}
 .param fin = {2039/4096*fclk/14}
 
 * supply, references

@@ -8,7 +8,7 @@ export PLATFORM        = ihp-sg13g2
 
 # SystemVerilog through read_slang, which is built into Yosys
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES      = $(PL_ROOT)/rtl/pl_strdec.sv $(PL_ROOT)/rtl/pl_ctrl.sv
+export VERILOG_FILES      = $(PL_ROOT)/rtl/pl_strdec.sv $(PL_ROOT)/rtl/pl_offcal.sv $(PL_ROOT)/rtl/pl_ctrl.sv
 export SDC_FILE           = $(PL_FLOW)/pl_ctrl.sdc
 # the same SDC, read again after the clock tree (SDC_FILE is unset by then)
 export PL_SDC             = $(PL_FLOW)/pl_ctrl.sdc

@@ -23,7 +23,7 @@ set_max_delay $strobe_allow -from [get_ports clk] -to [get_ports strobe]
 
 # ---------------------------------------------------------------- rdy (the comparator's ready: the SAR register's and the votes' clock)
 # rclk[k] = rdy & clk & win[k] clocks bit k of the SAR register, vclk = rdy & clk & vwin the calibration's
-# vote counter. rdy rises within 5 ns of strobe's rise, so at most 5 + strobe_allow after clk's rise, and
+# vote counter (in the offset trim pl_offcal: u_offcal.vclk in the flattened netlist). rdy rises within 5 ns of strobe's rise, so at most 5 + strobe_allow after clk's rise, and
 # only in clk's high phase; it falls after strobe falls (the comparator resets), so after clk's fall. The
 # waveform holds the latest rise (paths from the SAR register and the vote counter into clk's registers
 # and to the array; cmp against it) and falls at clk's fall: the gates' clk term ends every rclk and vclk
@@ -61,7 +61,7 @@ proc pl_comb_cells {nets dir} {
     }
     return $seen
 }
-set rdy_clk_nets [concat [pl_bus nets rclk 10] [get_nets vclk]]
+set rdy_clk_nets [concat [pl_bus nets rclk 10] [get_nets u_offcal.vclk]]
 set rdy_drivers  [get_pins -of_objects $rdy_clk_nets -filter "direction==output"]
 set after_rdy    [pl_comb_cells [get_nets rdy] fwd]
 set before_clks  [pl_comb_cells $rdy_clk_nets back]

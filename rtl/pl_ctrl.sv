@@ -28,55 +28,28 @@ module pl_ctrl (
         else        {rst_s2, rst_s1} <= {rst_s1, 1'b1};
     wire arst_n = rst_s2;
 
-    // ---------------------------------------------------------------- calibration sequencer
-    // cal high (top plates on vmid), the SAR word in the sampling state, trim at 10000 and half high;
-    // two settle cycles, then for trim bit 4 down to 0: one settle cycle with the trial bit set, 15
-    // strobes and a majority vote (8 or more ones keep the bit). half lowers the trip point by half a
-    // step, so the search rounds. Then cal_done rises and frame 0 starts.
-    // cc counts cycles from the release; step s (trim bit 4-s) occupies cc = 2+16s .. 17+16s:
-    // one settle cycle, then 15 strobe cycles. The vote of step s is read at the edge that ends it,
-    // half a cycle or more after the last ready of its strobes (see the votes below).
-    localparam int CAL_LAST = 2 + 5 * 16;   // 82: the edge that decides trim bit 0; +1 cycle after
-    logic [6:0] cc;
-    logic [3:0] votes;      // this step's votes for "comparator says inp > inn", 0..15 (from the rdy domain)
-    logic [2:0] step;       // 0..4 while searching
-    logic       searching;
+    // ---------------------------------------------------------------- calibration
+    // The offset trim (pl_offcal) runs from the release: cal high (top plates on vmid), the SAR word in
+    // the sampling state, trim at 10000 and half high; 7 strobes a trim step and a majority of 4. The
+    // edge that ends it raises cal_done, drops cal and starts frame 0.
+    logic ocal_busy, ocal_last, ocal_scyc;
+    pl_offcal #(.NVOTE(7)) u_offcal (.clk, .arst_n, .cmp, .rdy, .trim, .half, .busy(ocal_busy),
+                                     .last(ocal_last), .scyc_next(ocal_scyc));
 
     always_ff @(posedge clk or negedge arst_n) begin
         if (!arst_n) begin
-            cc        <= '0;
-            step      <= '0;
-            trim      <= 5'b10000;
-            half      <= 1'b1;
-            cal       <= 1'b1;
-            cal_done  <= 1'b0;
-            searching <= 1'b1;
-        end else if (!cal_done) begin
-            cc <= cc + 7'd1;
-            if (searching && cc >= 7'd17 && ((cc - 7'd17) % 16) == 0) begin
-                // end of step `step`: decide trim bit 4-step, set the next trial bit
-                if (votes < 4'd8) trim[3'd4 - step] <= 1'b0;
-                if (step != 3'd4) trim[3'd3 - step] <= 1'b1;
-                step <= step + 3'd1;
-                if (step == 3'd4) searching <= 1'b0;
-            end
-            if (cc == 7'(CAL_LAST)) begin
-                cal_done <= 1'b1;
-                cal      <= 1'b0;
-                half     <= 1'b0;
-            end
+            cal      <= 1'b1;
+            cal_done <= 1'b0;
+        end else if (ocal_last) begin
+            cal      <= 1'b0;
+            cal_done <= 1'b1;
         end
     end
-
-    // the strobe cycles of calibration: cc = 3+16s .. 17+16s (the settle cycle of each step is 2+16s)
-    function automatic logic cal_strobe_cycle(input logic [6:0] c);
-        return (c >= 7'd2) && (c < 7'(CAL_LAST)) && (((c - 7'd2) % 16) != 0);
-    endfunction
 
     // ---------------------------------------------------------------- frame counter
     logic [3:0] fc;         // c0..c13
     logic       framing;    // frames run (after calibration)
-    wire        cal_end = !cal_done && cc == 7'(CAL_LAST);   // this edge raises cal_done, starts c0
+    wire        cal_end = ocal_last;    // this edge raises cal_done, starts c0
     always_ff @(posedge clk or negedge arst_n) begin
         if (!arst_n) begin
             fc      <= 4'd0;
@@ -91,14 +64,11 @@ module pl_ctrl (
 
     // one-hot decision windows: win[k] is high through the cycle of bit k (c4 for bit 9 .. c13 for bit 0)
     logic [9:0] win;
-    // the vote window: high through the strobe cycles of calibration (cc = 3+16s .. 17+16s)
-    logic       vwin;
     // frame clear: high through c0, and before the first frame; clears the SAR word to the sampling state
     logic       fclr;
     always_ff @(posedge clk or negedge arst_n) begin
         if (!arst_n) begin
             win   <= '0;
-            vwin  <= 1'b0;
             fclr  <= 1'b1;
             smp   <= 1'b0;
             bst   <= 1'b0;
@@ -112,9 +82,8 @@ module pl_ctrl (
             smp  <= nfr && nfc <= 4'd2;
             // bst: boost in c1 and c2 of a frame; in calibration from the second cycle after the
             // release, so the cal switch first brings the top plates near vmid as a plain gate
-            bst  <= (nfr && (nfc == 4'd1 || nfc == 4'd2)) || (!cal_done && !cal_end);
+            bst  <= (nfr && (nfc == 4'd1 || nfc == 4'd2)) || (ocal_busy && !ocal_last);
             for (int k = 0; k < 10; k++) win[k] <= nfr && nfc == 4'(13 - k);
-            vwin <= !cal_done && !cal_end && cal_strobe_cycle(cc + 7'd1);
         end
     end
 
@@ -124,9 +93,9 @@ module pl_ctrl (
     always_ff @(negedge clk or negedge arst_n) begin
         if (!arst_n) sen <= 1'b0;
         else begin
-            // at this falling edge, cc / fc hold the cycle now ending; the next cycle is cc+1 / fc+1
-            if (!cal_done && !cal_end)
-                sen <= cal_strobe_cycle(cc + 7'd1);
+            // at this falling edge, pl_offcal's count and fc hold the cycle now ending
+            if (ocal_busy)
+                sen <= ocal_scyc;   // low in the last cycle, so the c0 that it starts has no strobe
             else if (framing)
                 sen <= (fc != 4'd13) && (fc + 4'd1 >= 4'd4);
             else
@@ -134,33 +103,6 @@ module pl_ctrl (
         end
     end
     assign strobe = clk & sen;
-
-    // ---------------------------------------------------------------- calibration votes (rdy domain)
-    // A vote is a calibration strobe whose ready rises in its high phase with cmp high. vclk is rdy gated
-    // like the SAR register's rclk, to the high phases of the calibration strobes (vwin); its rising edge
-    // counts cmp, which is valid before rdy rises (the comparator gives one rising edge of rdy a strobe).
-    // The strobe's fall, which resets the comparator and drops rdy, plays no part. No clk edge clears the
-    // count: ones holds the votes of step vstep, and the first ready of a new step (step, from the clk
-    // domain, changed a settle cycle before) restarts it. The edge that ends a step, half a cycle or more
-    // after its last ready, reads ones if it belongs to this step, and no votes if no ready came in the
-    // step. The counter's flip-flops are clocked only by calibration's readies, at most 75 (clearing or
-    // subtracting a count at each step's end would keep four more flip-flops on clk in every cycle).
-    logic       vclk;
-    logic [3:0] ones;       // votes counted in step vstep, 0..15 (a step has 15 strobes)
-    logic [2:0] vstep;      // the step of the last ready counted
-    assign vclk = rdy & clk & vwin;
-    always_ff @(posedge vclk or negedge arst_n) begin
-        if (!arst_n) begin
-            ones  <= '0;
-            vstep <= '0;
-        end else if (vstep != step) begin
-            ones  <= {3'b000, cmp};
-            vstep <= step;
-        end else if (cmp) begin
-            ones  <= ones + 4'd1;
-        end
-    end
-    assign votes = (vstep == step) ? ones : 4'd0;
 
     // ---------------------------------------------------------------- SAR register (rdy domain)
     // In the high phase of bit k's window the first rising edge of rdy stores cmp in d[k] and makes

@@ -9,7 +9,7 @@ import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 IDEAL = os.path.join(ROOT, "tests", "cases", "model_ideal.par")
-SOURCES = ["rtl/pl_strdec.sv", "rtl/pl_ctrl.sv", "rtl/pl_model.sv", "benches/model/tb_conv.sv"]
+SOURCES = ["rtl/pl_strdec.sv", "rtl/pl_offcal.sv", "rtl/pl_ctrl.sv", "rtl/pl_model.sv", "benches/model/tb_conv.sv"]
 LSB = 2.0 / 1024.0
 
 

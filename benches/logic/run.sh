@@ -33,7 +33,7 @@ run_bench() {  # log name, then the run's plusargs
     fails=$((fails + f))
     last_fails=$f
 }
-if iverilog -g2012 -s tb_pl_ctrl -o "$out/tb_pl_ctrl.vvp" rtl/pl_strdec.sv rtl/pl_ctrl.sv rtl/pl_model.sv \
+if iverilog -g2012 -s tb_pl_ctrl -o "$out/tb_pl_ctrl.vvp" rtl/pl_strdec.sv rtl/pl_offcal.sv rtl/pl_ctrl.sv rtl/pl_model.sv \
         benches/logic/tb_pl_ctrl.sv 2> "$out/iverilog.log"; then
     if run_bench tb_pl_ctrl && run_bench tb_pl_ctrl_t_rst0 +t_rst=0; then
         echo "rtl_fails_t_rst0 = $last_fails"
@@ -48,7 +48,7 @@ else
 fi
 
 # ---------------------------------------------------------------- the reset test
-if iverilog -g2012 -s tb_reset -o "$out/tb_reset.vvp" rtl/pl_strdec.sv rtl/pl_ctrl.sv rtl/pl_model.sv \
+if iverilog -g2012 -s tb_reset -o "$out/tb_reset.vvp" rtl/pl_strdec.sv rtl/pl_offcal.sv rtl/pl_ctrl.sv rtl/pl_model.sv \
         benches/logic/tb_reset.sv 2> "$out/iverilog_reset.log"; then
     vvp -n "$out/tb_reset.vvp" +par="$par" > "$out/tb_reset.log" 2>&1
     line=$(grep '^RESET unknown_bits [0-9]* checked_edges [0-9]*' "$out/tb_reset.log")

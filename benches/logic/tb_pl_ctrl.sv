@@ -7,6 +7,8 @@ module tb_pl_ctrl;
     localparam real VREF = 1.0;
     localparam real LSB  = 2.0 * VREF / 1024.0;
     localparam real KSTEP = 2.0e-3;         // the ideal parameters' trim step
+    localparam int  NV = 7;                 // strobes a calibration step
+    localparam int  MAJ = 4;                // votes high that keep a trial bit
 
     logic clk = 0, rst_n = 0;
     logic cmp, rdy;              // as the controller sees them
@@ -155,8 +157,8 @@ module tb_pl_ctrl;
 
     // ---------------------------------------------------------------- majority votes of calibration
     // The bench's own count of each step's votes: a calibration strobe whose rdy rises in its high phase
-    // with cmp high. After the edge that ends a step's 15th strobe, the step's trim bit must be 1 exactly
-    // when 8 or more of the 15 were 1; v_split counts the steps whose votes were split, v_seen[n] is set
+    // with cmp high. After the edge that ends a step's 7th strobe, the step's trim bit must be 1 exactly
+    // when 4 or more of the 7 were 1; v_split counts the steps whose votes were split, v_seen[n] is set
     // once a step has had n votes high, v_dry the steps without a ready that follow a step whose bit was
     // kept (a count left from the step before must not decide them).
     int v_step = 0, v_strobes = 0, v_ones = 0, v_rdys = 0, v_steps = 0, v_split = 0, v_dry = 0;
@@ -170,16 +172,16 @@ module tb_pl_ctrl;
         v_rdys++;
         if (cmp === 1'b1) v_ones++;
     end
-    always @(posedge clk) if (cal === 1'b1 && v_strobes == 15) begin
+    always @(posedge clk) if (cal === 1'b1 && v_strobes == NV) begin
         #0.1;
-        if (strobe === 1'b0 && v_strobes == 15 && v_step < 5) begin
-            check(trim[4 - v_step] === (v_ones >= 8),
-                  $sformatf("step %0d: %0d of 15 votes high, trim bit %0d is %b", v_step, v_ones, 4 - v_step,
+        if (strobe === 1'b0 && v_strobes == NV && v_step < 5) begin
+            check(trim[4 - v_step] === (v_ones >= MAJ),
+                  $sformatf("step %0d: %0d of %0d votes high, trim bit %0d is %b", v_step, v_ones, NV, 4 - v_step,
                             trim[4 - v_step]));
             v_steps++;
-            if (v_ones > 0 && v_ones < 15) v_split++;
+            if (v_ones > 0 && v_ones < NV) v_split++;
             v_seen[v_ones] = 1'b1;
-            if (v_rdys == 0 && v_step > 0 && v_prev >= 8) v_dry++;
+            if (v_rdys == 0 && v_step > 0 && v_prev >= MAJ) v_dry++;
             v_prev = v_ones;
             v_step++;
             v_strobes = 0;
@@ -238,8 +240,8 @@ module tb_pl_ctrl;
         end
 
         // the majority vote with split votes: comparator noise of 0.6 mV rms (the model's draws, seed 1)
-        // against offsets that put trial trip points within it, among them steps of 7 and of 8 votes
-        // high (the threshold); the trim is not held to R3 here
+        // against offsets that put trial trip points within it, among them steps of 3 and of 4 votes
+        // high (either side of the threshold); the trim is not held to R3 here
         begin
             int split0;
             static real noisy[] = '{1.0e-3, -3.1e-3, 4.8e-3, 0.2e-3, -0.9e-3, 7.1e-3, 0.9e-3, 1.1e-3,
@@ -254,7 +256,8 @@ module tb_pl_ctrl;
             core.sn = 0.0;
             check(v_split - split0 >= 10, $sformatf("split votes in %0d steps of the noisy calibrations (at least 10)",
                                                     v_split - split0));
-            check(v_seen[7] && v_seen[8], $sformatf("steps of 7 and of 8 votes high seen (%b)", v_seen));
+            check(v_seen[MAJ - 1] && v_seen[MAJ], $sformatf("steps of %0d and of %0d votes high seen (%b)", MAJ - 1, MAJ,
+                                                            v_seen));
         end
 
         // steps without a ready: the comparator too slow for the strobe (tdec past its high phase) in

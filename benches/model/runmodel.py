@@ -4,7 +4,7 @@ import subprocess
 
 from params import ROOT, BenchError
 
-SOURCES = ["rtl/pl_strdec.sv", "rtl/pl_ctrl.sv", "rtl/pl_model.sv", "benches/model/tb_conv.sv"]
+SOURCES = ["rtl/pl_strdec.sv", "rtl/pl_offcal.sv", "rtl/pl_ctrl.sv", "rtl/pl_model.sv", "benches/model/tb_conv.sv"]
 
 
 def build(run_dir):

@@ -40,7 +40,7 @@ DC inputs (+-0.90 V) and the -1 dBFS tone (0.891 V peak) stay inside.
 | `design/pl_comp.spice` | PMOS-input StrongARM, 5-bit capacitive trim plus the calibration half step, set-reset latch, ready |
 | `design/pl_core.spice` | the analog core that wires the four leaves (benches include it) |
 | `layout/pl_cdac.py` | the drawn capacitor array (KLayout script on the kit's PCells), written to `build/layout/pl_cdac.gds` |
-| `rtl/pl_ctrl.sv`, `rtl/pl_strdec.sv` | the controller: frame, start-up calibration, SAR register moved by the comparator's ready, string decoder, output register |
+| `rtl/pl_ctrl.sv`, `rtl/pl_offcal.sv`, `rtl/pl_strdec.sv` | the controller: frame, start-up offset trim (pl_offcal, 7 votes a step), SAR register moved by the comparator's ready, string decoder, output register |
 | `rtl/pl_model.sv` | the real-number model of the analog core (sampler, array, strings, comparator), with the core's logic ports, for Icarus |
 | `flow/` | the controller's OpenROAD flow: `run.sh` (the kit's stock ORFS flow on ihp-sg13g2, then timing at the slow and fast Liberty corners), `config.mk`, `pl_ctrl.sdc` and the flow's hooks |
 | `benches/` | ngspice decks and post scripts, the controller's RTL bench and reset test (`benches/logic/`), the bench wrappers that d_cosim loads (`benches/cosim/`), the model's block decks, its converter top and the command benches dc, sndr and linearity (`benches/model/`) |
@@ -99,9 +99,14 @@ Calibration, from the release of RST_N: cal high (top plates on vmid), the array
 sampling state, trim at 10000 and half high. The cal switch is a plain transmission gate through reset
 and the first cycle after the release (it brings the top plates near vmid), and boosted (bst high)
 from the second cycle until cal falls. Two settle cycles, then for trim bit 4 down to 0: one settle
-cycle with the trial bit set, 15 strobes, a majority vote (each strobe's vote counted as its rdy
-rises). cal_done rises 85 cycles after the first clock edge that follows RST_N's rise (at most 96
-allowed), and frame 0 starts.
+cycle with the trial bit set, 7 strobes, a majority vote of 4 (each strobe's vote counted as its rdy
+rises). cal_done rises 45 cycles after the first clock edge that follows RST_N's rise (2 of the reset
+synchroniser, 2 settle cycles, 5 steps of 8 and one more; at most 96 allowed), and frame 0 starts. The
+offset trim is a module of its own (`rtl/pl_offcal.sv`, NVOTE strobes a step), which the controller
+instantiates with NVOTE = 7. A majority of 7 errs with a probability of 14 % when the residual lies half
+a noise sigma from the trial, 1.5 % at one sigma and 0.06 % at 1.5 sigma; an error costs about that
+distance beyond the half-step rounding (the paced-ladder architecture, section Timing). The first
+design took 15 strobes a step and 85 cycles.
 
 ## Benches
 
@@ -116,7 +121,7 @@ Decks are plain ngspice; signoff supplies the models, corner, seed and cells (`s
 | `cal` | comparator, sampler, array and the P string with the controller inside `benches/cosim/cal_wrap.sv`: (1) RST_N low, the wrapper holds the sampler in track and the array at code 512, trim 10000, half off, and strobes the comparator at 50 MHz through a +-12 mV ramp (2 mV a strobe); (2) calibration as in the converter; (3) a +-2.4 mV ramp (0.4 mV a strobe) with the trim that calibration left. A trip point is the input midway between the last strobe low and the first high. Run for 30 fixed mismatch seeds at tt | cycles, trim_code, untrimmed_mv, offset_mv, offset_lsb, done_before_ramp |
 | `power` | the whole converter: calibration, then a coherent -1 dBFS tone at 2039/4096 of the sample rate; currents into VDD and VREFP over frames 1 to 8; `power_post.py` runs the controller's flow (`flow/run.sh`, its own copy in the run folder) and OpenSTA's report_power on the routed netlist with its parasitics and the activity that `benches/cosim/ctrl_vcd.sv` dumps over the same frames (typical Liberty, 28 MHz) | i_analog_ua, i_ctrl_ua, i_total_ua, ctrl_annotated_pins, ctrl_annotated_pct |
 | `cp` | the whole core in hold (comparator in reset, string at code 0) and beside it pl_cdac alone, each top plate held at 0.5 V by an ideal switch: bits 2 and 1 switch with the plates held (the charge is 6 Cu VREF a side, Cu as drawn), back, the switches open, and the bits switch again with the plates floating (each moves by 6 Cu VREF / (16 Cu + Cp)) | cu_core_ff, Cp of the core and of the array alone a side, g_core = 16 Cu / (16 Cu + Cp), gain_err_cp_pct, fullscale_v = g VREF |
-| `logic` | the controller's RTL bench `benches/logic/tb_pl_ctrl.sv` in Icarus, pl_ctrl against pl_model with ideal parameters (`tests/cases/model_ideal.par`, the comparator offset set by the bench per case), every code checked against the reference SAR code of the model's held input: offsets in the top sixth of a trim step (R3); the first drdy (R8); conversions over the range and a quarter step either side of transitions; answers late, missing or during track, and a comparator too slow for every bit (R7); at most three string switches; calibration within 96 cycles; each calibration step's trim bit against the bench's own count of its votes, with the comparator's noise on so that votes split (7 and 8 of 15 among them) and with steps in which the comparator is too slow to give a ready; bst in the cal switch's pre-charge; run with the model's comparator reset delay (0.1 ns) and again with none (`+t_rst=0`), the checks of both runs counted. Then the reset test `benches/logic/tb_reset.sv`: every output bit checked for x or z at each clock edge from the assertion of reset through calibration and frames, and through a second reset in mid-conversion | rtl_checks, rtl_fails (both runs), rtl_fails_t_rst0 (the run without reset delay), reset_unknown (output bits ever unknown), reset_edges |
+| `logic` | the controller's RTL bench `benches/logic/tb_pl_ctrl.sv` in Icarus, pl_ctrl against pl_model with ideal parameters (`tests/cases/model_ideal.par`, the comparator offset set by the bench per case), every code checked against the reference SAR code of the model's held input: offsets in the top sixth of a trim step (R3); the first drdy (R8); conversions over the range and a quarter step either side of transitions; answers late, missing or during track, and a comparator too slow for every bit (R7); at most three string switches; calibration within 96 cycles; each calibration step's trim bit against the bench's own count of its votes, with the comparator's noise on so that votes split (3 and 4 of 7 among them) and with steps in which the comparator is too slow to give a ready; bst in the cal switch's pre-charge; run with the model's comparator reset delay (0.1 ns) and again with none (`+t_rst=0`), the checks of both runs counted. Then the reset test `benches/logic/tb_reset.sv`: every output bit checked for x or z at each clock edge from the assertion of reset through calibration and frames, and through a second reset in mid-conversion | rtl_checks, rtl_fails (both runs), rtl_fails_t_rst0 (the run without reset delay), reset_unknown (output bits ever unknown), reset_edges |
 | `cdac` | pl_cdac alone, top plates held at 0.5 V, bits switched from 1000 to 0111, back, to 1111 and 0111; every plate read 25 ns after each edge against its reference (R1) | cdac_err_lsb |
 | `cdac_weights` | pl_cdac alone, top plates held at 0.5 V by ideal sources, ideal references: from the sampling state each bit switches alone and back, then Cx is driven across the string's span; each top-plate source's current is integrated in the simulation (a CCCS into 1 pF), and a weight is the differential charge dQ(topp) - dQ(topn) of its 0 -> 1 move | the weights in units, the array-alone DNL of the 511/512, 255/256 and 63/64 transitions |
 | `sampler`, `sampler_dc` | pl_sampler alone into the array's load: the sampled near-Nyquist tone (SNDR, gate-oxide voltages); DC injection, hold droop, track tau against level, Ron variation, the cal switch's tau | see the rows |
@@ -234,7 +239,7 @@ The sampler takes the input as a straight line through its last two updates when
 otherwise.
 
 The converter as a model is `benches/model/tb_conv.sv`: `iverilog -g2012 -s tb_conv` with
-rtl/pl_strdec.sv, rtl/pl_ctrl.sv, rtl/pl_model.sv and itself, then `vvp -n X +par=P +out=F
+rtl/pl_strdec.sv, rtl/pl_offcal.sv, rtl/pl_ctrl.sv, rtl/pl_model.sv and itself, then `vvp -n X +par=P +out=F
 [+seed=N] [+fclk=HZ]` and either `+dc=PATH` (one differential input a line, each held through its
 frame and changed two cycles after the previous sampling instant, as benches/dc.sp does) or
 `+tone_amp=V +tone_cycles=M +n=N [+tone_phase=RAD]` (fin = (fclk / 14) M / N on the clock as

@@ -82,12 +82,12 @@ After RST_N rises the macro trims its comparator's offset before the first conve
 
 1. the top plates are shorted to the common mode (0.5 V from the reference string), the trim starts at
    its middle code (16) with a half-step bias so that the search rounds;
-2. two settle cycles, then for each trim bit (4 down to 0): one settle cycle with the bit set, 15
-   comparisons, a majority vote;
+2. two settle cycles, then for each trim bit (4 down to 0): one settle cycle with the bit set, 7
+   comparisons, a majority vote (4 of 7 keep the bit);
 3. CAL_DONE rises and frame 0 starts; its code appears with the first DRDY one frame later.
 
-The whole sequence takes 85 clock cycles from the first clock edge after RST_N rises (at
-most 96 allowed). Hold VINP and VINN inside the supply during calibration; their value does not matter.
+The whole sequence takes 45 clock cycles from the first clock edge after RST_N rises (at
+most 96 allowed): 1.61 us at 28 MHz, 1.07 us at 42 MHz. Hold VINP and VINN inside the supply during calibration; their value does not matter.
 Calibrate again (pulse RST_N) after a large change of supply or temperature. Every output is at a known
 level from the first clock edge of reset on (row logic_reset).
 
