@@ -115,7 +115,7 @@ Decks are plain ngspice; signoff supplies the models, corner, seed and cells (`s
 | `sndr` | command bench `benches/model/sndr.py`: the block decks of its corner (below), then pl_ctrl with pl_model in Icarus (`benches/model/tb_conv.sv`): calibration, 4096 samples of a coherent tone of 0.891 V differential peak, 2039 cycles (995.6 kHz at 2 MS/s); Gaussian draws of kT/C and comparator noise with seed 1 | sndr_db over the whole band, DC and the signal bin excluded; the block parameters |
 | `cal` | comparator, sampler, array and the P string with the controller inside `benches/cosim/cal_wrap.sv`: (1) RST_N low, the wrapper holds the sampler in track and the array at code 512, trim 10000, half off, and strobes the comparator at 50 MHz through a +-12 mV ramp (2 mV a strobe); (2) calibration as in the converter; (3) a +-2.4 mV ramp (0.4 mV a strobe) with the trim that calibration left. A trip point is the input midway between the last strobe low and the first high. Run for 30 fixed mismatch seeds at tt | cycles, trim_code, untrimmed_mv, offset_mv, offset_lsb, done_before_ramp |
 | `power` | the whole converter: calibration, then a coherent -1 dBFS tone at 2039/4096 of the sample rate; currents into VDD and VREFP over frames 1 to 8; `power_post.py` runs the controller's flow (`flow/run.sh`, its own copy in the run folder) and OpenSTA's report_power on the routed netlist with its parasitics and the activity that `benches/cosim/ctrl_vcd.sv` dumps over the same frames (typical Liberty, 28 MHz) | i_analog_ua, i_ctrl_ua, i_total_ua, ctrl_annotated_pins, ctrl_annotated_pct |
-| `cp` | the whole core in hold (comparator in reset, string at code 0) and beside it pl_cdac alone, each top plate held at 0.5 V by an ideal switch: bits 2 and 1 switch with the plates held (the charge is 6 Cu VREF a side, Cu as drawn), back, the switches open, and the bits switch again with the plates floating (each moves by 6 Cu VREF / (16 Cu + Cp)) | cu_core_ff, Cp of the core and of the array alone a side, g_core = 16 Cu / (16 Cu + Cp), gain_err_cp_pct, fullscale_v = g VREF |
+| `cp` | the whole core in hold (comparator in reset, string at code 0) and beside it pl_cdac alone, each top plate held at 0.5 V by an ideal switch: bits 2 and 1 switch with the plates held (the charge is 6 Cu VREF' a side, Cu as drawn), back, the switches open, and the bits switch again with the plates floating (each moves by 6 Cu VREF' / (16 Cu + Cp)). VREF' is the bottom plates' swing from v(vrefp) to v(vrefn) at the pins at each step (the strings' current through the 25 ohm sources leaves about 0.996 V). The plates are read 10 ns before the floating step and 10, 35 and 45 ns after it; after the step the comparator's floating tail discharges below threshold and drags both core plates down together (a 1/t drift that settles in no bench time), so each side's step at 45 ns is read with that common drift taken out (the common mode's move per volt of the tail, from the reads at 35 and 45 ns), topp - topn as read | cu_core_ff, Cp of the core and of the array alone a side, g_core = 16 Cu / (16 Cu + Cp), gain_err_cp_pct, fullscale_v = g VREF'; vrefp_pin_v, vrefn_pin_v, vref_held_v, vref_float_v (VREF' at the two steps); drift in uV/ns over 10 ns before the step (drift_p_pre_uvns, drift_n_pre_uvns, drift_cm_pre_uvns) and after it (drift_p_uvns, drift_n_uvns, drift_cm_uvns, drift_diff_uvns; drift_ap_uvns, drift_an_uvns the array alone); k_tail, cm_drift_mv (the common drift taken out at 45 ns), chk_p_ff, chk_n_ff (Cp read the same way at 10 ns minus at 45 ns) |
 | `logic` | the controller's RTL bench `benches/logic/tb_pl_ctrl.sv` in Icarus, pl_ctrl against pl_model with ideal parameters (`tests/cases/model_ideal.par`, the comparator offset set by the bench per case), every code checked against the reference SAR code of the model's held input: offsets in the top sixth of a trim step (R3); the first drdy (R8); conversions over the range and a quarter step either side of transitions; answers late, missing or during track, and a comparator too slow for every bit (R7); at most three string switches; calibration within 96 cycles; each calibration step's trim bit against the bench's own count of its votes, with the comparator's noise on so that votes split (7 and 8 of 15 among them) and with steps in which the comparator is too slow to give a ready; bst in the cal switch's pre-charge; run with the model's comparator reset delay (0.1 ns) and again with none (`+t_rst=0`), the checks of both runs counted. Then the reset test `benches/logic/tb_reset.sv`: every output bit checked for x or z at each clock edge from the assertion of reset through calibration and frames, and through a second reset in mid-conversion | rtl_checks, rtl_fails (both runs), rtl_fails_t_rst0 (the run without reset delay), reset_unknown (output bits ever unknown), reset_edges |
 | `cdac` | pl_cdac alone, top plates held at 0.5 V, bits switched from 1000 to 0111, back, to 1111 and 0111; every plate read 25 ns after each edge against its reference (R1) | cdac_err_lsb |
 | `cdac_weights` | pl_cdac alone, top plates held at 0.5 V by ideal sources, ideal references: from the sampling state each bit switches alone and back, then Cx is driven across the string's span; each top-plate source's current is integrated in the simulation (a CCCS into 1 pF), and a weight is the differential charge dQ(topp) - dQ(topn) of its 0 -> 1 move | the weights in units, the array-alone DNL of the 511/512, 255/256 and 63/64 transitions |
