@@ -59,7 +59,7 @@ pytest:
 
 # The main job: the whole converter with its controller at the typical corner, six DC inputs.
 demo: cosim layout
-	signoff sim signoff/paced_ladder.toml dc --corner tt --at fclk=28e6 --samples 0 --out build/demo
+	$(PYTHON) scripts/demo.py
 
 # Every sign-off configuration; each must end SIGNOFF PASS or OPEN.
 signoff: cosim layout
