@@ -66,8 +66,9 @@ def progress(run_dir, t_stop, started):
     if os.path.exists(os.path.join(run_dir, "model_codes.txt")) or os.path.exists(os.path.join(run_dir, "dc_inputs.txt")):
         return f"[{mins:4.1f} min] the real-number model converts the six inputs"
     if done:
-        return (f"[{mins:4.1f} min] block decks for the model's parameters: {', '.join(done)} "
-                f"({len(done)} of {len(BLOCKS)} started)")
+        past = f"{', '.join(done[:-1])} done; " if len(done) > 1 else ""
+        return (f"[{mins:4.1f} min] block decks for the model's parameters ({len(done)} of {len(BLOCKS)}): "
+                f"{past}{done[-1]} running")
     t = simulated(os.path.join(run_dir, "dc.log"))
     if t is None:
         return f"[{mins:4.1f} min] the transistor deck starts (operating point)"
