@@ -14,8 +14,8 @@
 `timescale 1ns / 1fs
 
 module ctrl_gate;
-    logic       clk = 1'bz, rst_n = 1'bz, cmp = 1'bz, rdy = 1'bz;  // the RTL's top ports, undriven until
-                                                                  // the co-simulation sets them
+    logic       clk = 1'bz, rst_n = 1'bz, cmp = 1'bz, rdy = 1'bz;  // set by the record's first line, at
+                                                                  // time zero
     logic       smp, bst, cal, strobe, half, drdy, cal_done;
     logic [3:0] b;
     logic [8:0] sm, sl;

@@ -43,7 +43,7 @@ DC inputs (+-0.90 V) and the -1 dBFS tone (0.891 V peak) stay inside.
 | `rtl/pl_ctrl.sv`, `rtl/pl_strdec.sv` | the controller: frame, start-up calibration, SAR register moved by the comparator's ready, string decoder, output register |
 | `rtl/pl_model.sv` | the real-number model of the analog core (sampler, array, strings, comparator), with the core's logic ports, for Icarus |
 | `flow/` | the controller's OpenROAD flow: `run.sh` (the kit's stock ORFS flow on ihp-sg13g2, then timing at the slow and fast Liberty corners), `config.mk`, `pl_ctrl.sdc` and the flow's hooks |
-| `benches/` | ngspice decks and post scripts, the controller's RTL bench and reset test (`benches/logic/`), the bench wrappers that d_cosim loads (`benches/cosim/`), the model's block decks, its converter top and the command benches dc, sndr and linearity (`benches/model/`) |
+| `benches/` | ngspice decks and post scripts, the controller's RTL bench and reset test (`benches/logic/`), the bench wrappers that d_cosim loads and the power bench's gate-level replay (`benches/cosim/`), the model's block decks, its converter top and the command benches dc, sndr and linearity (`benches/model/`) |
 | `python/paced_ladder/` | numpy measurements: DNL at forced transitions, transition levels from a ramp or a sine histogram, DNL and INL over every code, best-fit line with gain and offset error, coherent-FFT SNDR, the sampler's tracking fit |
 | `scripts/` | the results tables of the README and the review (`results_table.py`, `cpu_minutes.py`) and the datasheet's plots (`datasheet_plots.py`) |
 | `signoff/` | the sign-off configurations (`paced_ladder.toml`: every locked row; `pl_cdac.toml`: the drawn array), the locked limits, and `pending` (every open item) |
@@ -114,7 +114,7 @@ Decks are plain ngspice; signoff supplies the models, corner, seed and cells (`s
 | `dc` | command bench `benches/model/dc.py`: the whole-converter deck `benches/dc.sp` (the controller in Icarus through d_cosim; its outputs that reset to 1 held there from t = 0 by `benches/ctrl_start.inc`, since d_cosim shows the Verilog's outputs only from the first clock edge): calibration, then the six inputs, each held through its frame's track and changed two cycles after its sampling instant; codes read by the stated latency, drdy checked; the line through the six points. At 28 MHz it then runs the block decks of its corner and the real-number model on the same six inputs, with the model's noise off (the deck has none); at 42 MHz (stretch row) the transistor deck alone | cycles, the six codes, inl_lsb, gain_error_pct, offset_error_lsb; the model's codes, its gain and offset error, gap_lsb (row model_agrees) and the block parameters |
 | `sndr` | command bench `benches/model/sndr.py`: the block decks of its corner (below), then pl_ctrl with pl_model in Icarus (`benches/model/tb_conv.sv`): calibration, 4096 samples of a coherent tone of 0.891 V differential peak, 2039 cycles (995.6 kHz at 2 MS/s); Gaussian draws of kT/C and comparator noise with seed 1 | sndr_db over the whole band, DC and the signal bin excluded; the block parameters |
 | `cal` | comparator, sampler, array and the P string with the controller inside `benches/cosim/cal_wrap.sv`: (1) RST_N low, the wrapper holds the sampler in track and the array at code 512, trim 10000, half off, and strobes the comparator at 50 MHz through a +-12 mV ramp (2 mV a strobe); (2) calibration as in the converter; (3) a +-2.4 mV ramp (0.4 mV a strobe) with the trim that calibration left. A trip point is the input midway between the last strobe low and the first high. Run for 30 fixed mismatch seeds at tt | cycles, trim_code, untrimmed_mv, offset_mv, offset_lsb, done_before_ramp |
-| `power` | the whole converter: calibration, then a coherent -1 dBFS tone at 2039/4096 of the sample rate; currents into VDD and VREFP over frames 1 to 8; `power_post.py` runs the controller's flow (`flow/run.sh`, its own copy in the run folder) and OpenSTA's report_power on the routed netlist with its parasitics and the activity that `benches/cosim/ctrl_vcd.sv` dumps over the same frames (typical Liberty, 28 MHz) | i_analog_ua, i_ctrl_ua, i_total_ua, ctrl_annotated_pins, ctrl_annotated_pct |
+| `power` | the whole converter: calibration, then a coherent -1 dBFS tone at 2039/4096 of the sample rate; currents into VDD and VREFP over frames 1 to 8. The controller runs in Icarus inside `benches/cosim/ctrl_vcd.sv`, which records its inputs and outputs from time zero to the end of frame 8 (`ctrl_io.txt`) and dumps the RTL's VCD. `power_post.py` runs the controller's flow (`flow/run.sh`, its own copy in the run folder), replays the recorded inputs on the routed netlist `6_final.v` with the kit's sg13g2_stdcell models (`benches/cosim/ctrl_gate.sv`), fails if any of the netlist's outputs differs from the RTL's between two records or dout at a drdy, and runs OpenSTA's report_power on the netlist with its parasitics and the replay's VCD of frames 1 to 8 (typical Liberty, 28 MHz). Beside it, for the record, the same report with the RTL's VCD, which names only the ports | i_analog_ua, i_ctrl_ua, i_total_ua, ctrl_annotated_pins, ctrl_annotated_pct (row ctrl_activity_annotated), gate_checks, gate_mismatches, gate_codes, i_ctrl_rtl_ua, ctrl_rtl_annotated_pct |
 | `cp` | the whole core in hold (comparator in reset, string at code 0) and beside it pl_cdac alone, each top plate held at 0.5 V by an ideal switch: bits 2 and 1 switch with the plates held (the charge is 6 Cu VREF a side, Cu as drawn), back, the switches open, and the bits switch again with the plates floating (each moves by 6 Cu VREF / (16 Cu + Cp)) | cu_core_ff, Cp of the core and of the array alone a side, g_core = 16 Cu / (16 Cu + Cp), gain_err_cp_pct, fullscale_v = g VREF |
 | `logic` | the controller's RTL bench `benches/logic/tb_pl_ctrl.sv` in Icarus, pl_ctrl against pl_model with ideal parameters (`tests/cases/model_ideal.par`, the comparator offset set by the bench per case), every code checked against the reference SAR code of the model's held input: offsets in the top sixth of a trim step (R3); the first drdy (R8); conversions over the range and a quarter step either side of transitions; answers late, missing or during track, and a comparator too slow for every bit (R7); at most three string switches; calibration within 96 cycles; each calibration step's trim bit against the bench's own count of its votes, with the comparator's noise on so that votes split (7 and 8 of 15 among them) and with steps in which the comparator is too slow to give a ready; bst in the cal switch's pre-charge; run with the model's comparator reset delay (0.1 ns) and again with none (`+t_rst=0`), the checks of both runs counted. Then the reset test `benches/logic/tb_reset.sv`: every output bit checked for x or z at each clock edge from the assertion of reset through calibration and frames, and through a second reset in mid-conversion | rtl_checks, rtl_fails (both runs), rtl_fails_t_rst0 (the run without reset delay), reset_unknown (output bits ever unknown), reset_edges |
 | `cdac` | pl_cdac alone, top plates held at 0.5 V, bits switched from 1000 to 0111, back, to 1111 and 0111; every plate read 25 ns after each edge against its reference (R1) | cdac_err_lsb |
@@ -274,9 +274,18 @@ built; `make_tracks.tcl` and `fastroute.tcl` put the tracks on the cells' grid a
 each layer in global routing; `corner_sta.tcl` times one corner (environment: PL_RESULTS, the flow's
 results folder; PL_SDC; PL_LIB; PL_CORNER; PL_OUT, a `key = value` file; PL_CHECKS=1 also counts the
 route DRC and antenna violations of 6_final.odb). The power bench's post script (`benches/power_post.py`)
-runs the same flow into its own run folder and OpenSTA's report_power on the routed netlist with its
-parasitics, the typical Liberty, 28 MHz and the co-simulation's activity; the nets that keep an RTL
-name take activity from the VCD, the cells that the flow adds get OpenSTA's propagated estimate.
+runs the same flow into its own run folder, then simulates the routed netlist (`6_final.v`) in Icarus
+on the kit's sg13g2_stdcell models, driven by the inputs that the co-simulation recorded at their
+recorded times (`benches/cosim/ctrl_gate.sv`). The models have no delays, and the clock tree's buffers
+and the gates of strobe, rclk and vclk then pass an edge at once; in the replay's copy of the netlist
+each register output comes 1 fs after its cell's, so that no register can take a value launched by the
+same edge, and the replay compares all 44 outputs with the RTL's in every interval between two records
+(any difference fails the bench). Cells with no model and no connection (fill, tap) are left out of
+the copy. The netlist's nets and its cells' pins are dumped from the start of frame 1 to the start of
+frame 9 (frames counted by smp's rise with cal_done high, as in the RTL's dump), and OpenSTA's
+report_power takes that VCD with the parasitics, the typical Liberty and 28 MHz; row
+ctrl_activity_annotated holds at least 95 % of the netlist's pins to it. The activity is that of a
+simulation without delays: glitches are not in it.
 
 ## Results
 
