@@ -73,7 +73,7 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. Results
      - the string's settling budget had no margin
      - moderate
      - tau <= 4.5 ns at ss_cold; 0.25 LSB split between string and array
-     - row ``string_settle`` (every corner, extracted load): met, at most 0.57 mV (ss_cold) against 3.9 mV; at the corner crossings at most 0.72 mV (``doc/crossings.md``); the mid-tap tau budget is
+     - row ``string_settle`` (every corner, extracted load): met, at most 0.57 mV (ss_cold) against 3.9 mV; at the corner crossings at most 0.69 mV (``doc/crossings.md``); the mid-tap tau budget is
        missed (pending)
    * - R10
      - the run-time budget covered one transient, not the suite

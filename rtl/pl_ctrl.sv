@@ -150,18 +150,21 @@ module pl_ctrl (
     pl_strdec u_strdec (.code(word[5:0]), .sm(sm), .sl(sl));
 
     // ---------------------------------------------------------------- output register
-    always_ff @(posedge clk or negedge arst_n) begin
-        if (!arst_n) begin
-            dout <= '0;
-            drdy <= 1'b0;
-        end else begin
-            drdy <= 1'b0;
-            if (framing && fc == 4'd13) begin
-                // this edge starts c0: present the code just finished (frame 0's is the first)
-                dout <= word;
-                drdy <= 1'b1;
-            end
-        end
-    end
+    // drdy is high through c0; dout takes the code just finished at the edge that starts c0 (frame 0's
+    // is the first), on a clock gated to that edge alone: den is sampled at clk's fall in c13, so
+    // oclk = clk & den is one whole high phase a frame.
+    logic den, oclk;
+    always_ff @(negedge clk or negedge arst_n)
+        if (!arst_n) den <= 1'b0;
+        else         den <= framing && fc == 4'd13;
+    assign oclk = clk & den;
+
+    always_ff @(posedge oclk or negedge arst_n)
+        if (!arst_n) dout <= '0;
+        else         dout <= word;
+
+    always_ff @(posedge clk or negedge arst_n)
+        if (!arst_n) drdy <= 1'b0;
+        else         drdy <= framing && fc == 4'd13;
 
 endmodule

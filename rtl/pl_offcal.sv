@@ -46,7 +46,16 @@ module pl_offcal #(
     assign last      = busy && cc == CW'(CAL_LAST);
     assign scyc_next = busy && !last && strobe_cycle({1'b0, cc} + 1'b1);
 
-    always_ff @(posedge clk or negedge arst_n) begin
+    // Clock gate: the search's registers take clk only while it runs, so they draw no clock power in the
+    // frames after it. gen is sampled at clk's fall, so gclk = clk & gen has whole high phases; the edge
+    // that ends the search still passes (gen was sampled while busy), and the reset opens the gate.
+    logic gen, gclk;
+    always_ff @(negedge clk or negedge arst_n)
+        if (!arst_n) gen <= 1'b1;
+        else         gen <= busy;
+    assign gclk = clk & gen;
+
+    always_ff @(posedge gclk or negedge arst_n) begin
         if (!arst_n) begin
             cc        <= '0;
             step      <= '0;
@@ -54,7 +63,7 @@ module pl_offcal #(
             half      <= 1'b1;
             busy      <= 1'b1;
             searching <= 1'b1;
-        end else if (busy) begin
+        end else if (busy) begin   // gclk stops after the edge that clears busy
             cc <= cc + 1'b1;
             if (searching && cc >= CW'(STEP + 1) && ((cc - CW'(STEP + 1)) % STEP) == 0) begin
                 // end of step `step`: decide trim bit 4-step, set the next trial bit
@@ -72,7 +81,7 @@ module pl_offcal #(
 
     // the vote window: high through the strobe cycles
     logic vwin;
-    always_ff @(posedge clk or negedge arst_n)
+    always_ff @(posedge gclk or negedge arst_n)
         if (!arst_n) vwin <= 1'b0;
         else         vwin <= scyc_next;
 
