@@ -91,6 +91,19 @@ most 96 allowed): 1.61 us at 28 MHz, 1.07 us at 42 MHz. Hold VINP and VINN insid
 Calibrate again (pulse RST_N) after a large change of supply or temperature. Every output is at a known
 level from the first clock edge of reset on (row logic_reset).
 
+A majority of 7 errs with a probability of 14 % when the comparator's residual lies half a noise sigma
+from a trial trip point, 1.5 % at one sigma and 0.06 % at 1.5 sigma; an error costs about that
+distance beyond the half-step rounding, so the worst credible residual is about 1.5 mV of the 1.95 mV
+(1 LSB) allowed. The first design took 15 votes a step and 85 cycles. The transistor decks carry no
+noise, so there every vote of a step agrees unless the trial lies within the solver's resolution of the
+trip point; the RTL bench runs the vote with noise on (steps of 3 and 4 votes of 7 among them).
+
+The cal bench's 30 fixed mismatch seeds at tt (row cal_offset): each seed's trim code and its offset
+before and after the trim, the comparator's trip point read on a ramp of 0.4 mV steps.
+
+<!-- cal seeds: begin -->
+<!-- cal seeds: end -->
+
 ## Characteristics
 
 Values at tt / ss_cold / ff_hot unless one corner is named. LSB = 1.953 mV at the differential input.

@@ -40,3 +40,15 @@ The default had the calibration vote counter (ones, vstep and vclk's tree, idle 
 difference. Without the 1 fs the same record gave the same figures (no race showed on this netlist).
 The current row is now met by 0.3 uA. The activity is that of a simulation without delays: glitch
 power is not in it.
+
+What followed: with the calibration at 7 votes a step (the offset trim a module of its own, 472
+cells), the same bench gave 149.6 uA and 249.0 uA in all (signoff sim signoff/paced_ladder.toml power
+--corner tt on 31ac100's controller, 2026-12-24): the row met by 1.0 uA. The offset trim's 18
+registers (counter, step, trim, half, state, vote window) took clk in every frame after the search had
+ended, and the 10 bits of dout in all 14 cycles of a frame for one load. Both are now clocked through
+gates of their enables (rtl/pl_offcal.sv: gclk = clk & gen, gen the search's state sampled at clk's
+fall; rtl/pl_ctrl.sv: oclk = clk & den, den high at the fall in c13), each an ordinary flip-flop at
+clk's fall and an AND, as strobe is built, since the kit's latch-based gating cells are dont_use in
+the flow. The same bench then gave 101.3 uA for the controller (1450 of 1450 pins annotated, the RTL's
+VCD 82.6) and 200.7 uA in all (on the commit after 31ac100 with the gates, 2026-12-24); the flow's
+slack stays met (setup 0.060 ns slow, 0.061 ns fast; hold 0.291 and 0.103 ns).
