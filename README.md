@@ -425,11 +425,16 @@ Two commands, from a fresh clone on a machine with the tools below:
     make test     # pytest, the controller's RTL bench, the drawn array, and every sign-off configuration
 
 `make demo` builds the controller images that ngspice's d_cosim loads (Icarus) and the drawn array,
-and runs `signoff sim signoff/paced_ladder.toml dc --corner tt --at fclk=28e6`: the whole converter
-on transistors converts the six DC inputs after its calibration, then the block decks of the typical
-corner give the real-number model its parameters and the model converts the same six inputs; it
-prints both sets of codes, the calibration cycles, the line's figures and gap_lsb (about 9 minutes
-of one core). `.ci/run` installs the Python packages (`requirements.txt`) and calls `make test`.
+and runs `scripts/demo.py`, which says what it runs and about how long it takes, then runs `signoff
+sim signoff/paced_ladder.toml dc --corner tt --at fclk=28e6 --samples 0` (its whole output in
+build/demo.log): the whole converter on transistors converts the six DC inputs after its calibration,
+then the block decks of the typical corner give the real-number model its parameters and the model
+converts the same six inputs. Every 20 s it prints where the run is (the transistor deck's simulated
+time against its end, then the block decks by name); at the end it prints both sets of codes, the
+calibration cycles and trim code, the line's figures and the model's gap, and signoff's verdict on
+the one row whose conditions it ran (dc_line_typical). It took 16.7 minutes on a clean checkout of
+e17f28c with the machine's eight cores busy with other runs (2026-12-24); about 12 minutes of one core on
+an idle machine. `.ci/run` installs the Python packages (`requirements.txt`) and calls `make test`.
 Other targets, run outside CI: `make layout` (the array's GDS), `make layout-png` (its picture),
 `make crossings` (the block benches and the whole converter's dc bench at the corner crossings,
 doc/crossings.md), `make mismatch` (the

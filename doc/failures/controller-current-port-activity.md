@@ -50,5 +50,5 @@ gates of their enables (rtl/pl_offcal.sv: gclk = clk & gen, gen the search's sta
 fall; rtl/pl_ctrl.sv: oclk = clk & den, den high at the fall in c13), each an ordinary flip-flop at
 clk's fall and an AND, as strobe is built, since the kit's latch-based gating cells are dont_use in
 the flow. The same bench then gave 101.3 uA for the controller (1450 of 1450 pins annotated, the RTL's
-VCD 82.6) and 200.7 uA in all (on the commit after 31ac100 with the gates, 2026-12-24); the flow's
+VCD 82.6) and 200.7 uA in all (signoff sim power at tt on fcb5cd4, 2026-12-24); the flow's
 slack stays met (setup 0.060 ns slow, 0.061 ns fast; hold 0.291 and 0.103 ns).
