@@ -432,9 +432,8 @@ then the block decks of the typical corner give the real-number model its parame
 converts the same six inputs. Every 20 s it prints where the run is (the transistor deck's simulated
 time against its end, then the block decks by name); at the end it prints both sets of codes, the
 calibration cycles and trim code, the line's figures and the model's gap, and signoff's verdict on
-the one row whose conditions it ran (dc_line_typical). It took 16.7 minutes on a clean checkout of
-e17f28c with the machine's eight cores busy with other runs (2026-12-24); about 12 minutes of one core on
-an idle machine. `.ci/run` installs the Python packages (`requirements.txt`) and calls `make test`.
+the one row whose conditions it ran (dc_line_typical). It took 16.7 minutes at e17f28c (2026-12-24)
+with the machine's eight cores busy with other runs; the estimate that it prints up front is 12. `.ci/run` installs the Python packages (`requirements.txt`) and calls `make test`.
 Other targets, run outside CI: `make layout` (the array's GDS), `make layout-png` (its picture),
 `make crossings` (the block benches and the whole converter's dc bench at the corner crossings,
 doc/crossings.md), `make mismatch` (the
