@@ -103,10 +103,11 @@ def array_report(p, vref, fl, w_float, wx_float):
         rep[f"cp_{side}_ff"] = (c_05 - c_arr) * 1e15
         g.append(c_arr / c_05)
         # benches/cp.sp on the model: bits 2 and 1 move 6 units from the held plate at 0.5 V, then
-        # floating; Cu = q / (6 VREF), Ctot = q / |dv|, Cp = Ctot - 16 Cu
+        # floating; Cu = q / (6 VREF'), Ctot = q / |dv|, Cp = Ctot - 16 Cu, with VREF' at the pins as
+        # the cp bench takes it (the model's plates have no common drift to take out)
         q = (cb[2] + cb[1]) * va
         top = f_inv(qt, f_top(qt, 0.5) + (-q if side == "p" else q))
-        rep[f"cp_step_{side}_ff"] = (q / abs(top - 0.5) - 16 * q / (6 * vref)) * 1e15
+        rep[f"cp_step_{side}_ff"] = (q / abs(top - 0.5) - 16 * q / (6 * va)) * 1e15
     rep["g_model"] = sum(g) / 2        # 16 Cu / (16 Cu + Cp) at 0.5 V, the sides' mean: the DAC's scale
     # the floating steps of benches/model/array.sp against the charge model from the same start
     lsb = 2 * vref / 1024

@@ -49,3 +49,9 @@ reltol 1e-4, trtol 1 and 0.3 ns (R), now without itl1 (cal-op-iterations.md). No
 what it took before. Left to try: fewer events at the digital boundary (the clock into the controller
 as a digital source rather than a bridged analog one: each bridged crossing and each output event
 costs about ten time points).
+Attempt 8: fewer cycles rather than a cheaper cycle. The offset trim takes 7 strobes a step in place
+of 15 (the architecture's timing: 45 cycles in place of 85), the lever that the trace above points to,
+since the cost follows the simulated cycles. In the CI run of f977625 (2026-12-24, 8 runs side by side
+on 8 cores) the 33 cal runs took 82.3 run-minutes, 2.49 a seed (longest 2.82), against about 2.6; the
+dc runs 55.4 and the whole suite 185.1 against its bar of 190. The trim codes and trip points over the
+30 seeds kept their extremes and sigma (datasheet, section Calibration and reset). Met.
