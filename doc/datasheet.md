@@ -19,7 +19,7 @@ Every figure names its source:
 Runs: **SO** is `signoff run signoff/paced_ladder.toml` and `signoff/pl_cdac.toml` in the CI run
 (`.ci/run`) on a clean clone of commit f977625, 2026-12-24, 8 workers on 8 cores, on the array's
 third drawing, the calibration at 7 votes a step and the controller's clock gates; **LIN** is `make
-linearity` (the model at the three corners, `doc/linearity.md`, which names its commit); **MM** is
+linearity` on a clean clone of the same commit (the model at the three corners, `doc/linearity.md`); **MM** is
 `make mismatch` (`doc/mismatch.md`, 300 seeds, on the same drawing). Corners: tt (typical,
 1.2 V, 27 C), ss_cold (slow, 1.08 V, -40 C, worst-case passives), ff_hot (fast, 1.32 V, 85 C,
 best-case passives); the references are 1.0 V and 0 V at every corner.
@@ -155,8 +155,8 @@ P routed controller.
 | DNL at the 63/64 transition, nominal devices | +0.001 | -0.007 | +0.030 LSB | -0.7 to 0.7 | E | SO, bench dnl |
 | DNL at the 255/256 transition | -0.004 | -0.008 | -0.007 LSB | -0.7 to 0.7 | E | SO, dnl |
 | DNL at the 511/512 transition | -0.004 | -0.008 | +0.009 LSB | -0.7 to 0.7 | E | SO, dnl |
-| DNL over every code (least, greatest) | -0.23, +0.41 | -0.21, +0.41 | -0.41, +0.42 LSB | -0.7 to 0.7 (applied to every code) | M | LIN |
-| INL over every code, end-point (least, greatest) | -0.37, +0.35 | -0.26, +0.40 | -0.44, +0.55 LSB | reported | M | LIN |
+| DNL over every code (least, greatest) | -0.35, +0.49 | -0.22, +0.35 | -0.32, +0.44 LSB | -0.7 to 0.7 (applied to every code) | M | LIN |
+| INL over every code, end-point (least, greatest) | -0.32, +0.36 | -0.32, +0.27 | -0.38, +0.52 LSB | reported | M | LIN |
 | Missing codes | 0 | 0 | 0 | none | M | LIN |
 | Six DC codes from their best-fit line | 0.00 | 0.37 | 0.72 LSB | at most 2 | E | SO, dc |
 | Gain error (six-point line against the ideal transfer) | 4.71 % | 4.31 % | 5.31 % | reported | E | SO, dc |
