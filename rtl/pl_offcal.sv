@@ -2,19 +2,8 @@
 
 `timescale 1ns / 1ps
 
-// From the release of the synchronised reset: trim at its mid code 10000 and the half step on; two
-// settle cycles, then for trim bit 4 down to 0: one settle cycle with the trial bit set, NVOTE strobes
-// and a majority vote (NVOTE / 2 + 1 or more ones keep the bit). half lowers the trip point by half a
-// step, so the search rounds. One more cycle, and `last` is high in it: its closing edge clears `busy`
-// and `half`, and the trim is final. The controller that holds this module gives the comparator its
-// strobe in the cycles that `scyc_next` announces, and holds the top plates on vmid while `busy`.
-//
-// cc counts cycles from the release; step s (trim bit 4-s) occupies cc = 2 + STEP s .. 1 + STEP (s+1):
-// one settle cycle, then NVOTE strobe cycles. The vote of step s is read at the edge that ends it, half a
-// cycle or more after the last ready of its strobes (see the votes below). With NVOTE = 7 the search
-// ends at the edge that closes cycle CAL_LAST = 42, 43 cycles after the release.
 module pl_offcal #(
-    parameter int NVOTE = 7     // strobes a trim step (odd): 7 votes, about the noise sigma's margin
+    parameter int NVOTE = 7     // strobes a trim step (odd); a majority of NVOTE / 2 + 1 keeps a trial bit
 ) (
     input  logic       clk,
     input  logic       arst_n,    // the synchronised reset: asynchronous assert, the search starts at its release
@@ -26,6 +15,17 @@ module pl_offcal #(
     output logic       last,      // the cycle whose closing edge ends the search
     output logic       scyc_next  // the cycle that the next rising edge starts is a strobe cycle
 );
+    // From the release of the synchronised reset: trim at its mid code 10000 and the half step on; two
+    // settle cycles, then for trim bit 4 down to 0: one settle cycle with the trial bit set, NVOTE strobes
+    // and a majority vote (NVOTE / 2 + 1 or more ones keep the bit). half lowers the trip point by half a
+    // step, so the search rounds. One more cycle, and `last` is high in it: its closing edge clears `busy`
+    // and `half`, and the trim is final. The controller that holds this module gives the comparator its
+    // strobe in the cycles that `scyc_next` announces, and holds the top plates on vmid while `busy`.
+    //
+    // cc counts cycles from the release; step s (trim bit 4-s) occupies cc = 2 + STEP s .. 1 + STEP (s+1):
+    // one settle cycle, then NVOTE strobe cycles. The vote of step s is read at the edge that ends it, half a
+    // cycle or more after the last ready of its strobes (see the votes below). With NVOTE = 7 the search
+    // ends at the edge that closes cycle CAL_LAST = 42, 43 cycles after the release.
 
     localparam int STEP     = NVOTE + 1;                 // cycles a trim step
     localparam int CAL_LAST = 2 + 5 * STEP;              // 42: the cycle after the last vote

@@ -1,19 +1,19 @@
 // ctrl_gate: the routed controller replayed on the power bench's recorded inputs, its activity dumped
 
-// The power bench's post script compiles this top with a copy of the routed netlist (6_final.v, its
-// registers' outputs given a 1 fs delay, so that no register sees a value launched by the same clock
-// edge through the zero-delay clock tree) and the kit's sg13g2_stdcell models. It reads the record
-// that benches/cosim/ctrl_vcd.sv wrote in the co-simulation (+io=, lines "i T CRMY", "o T BITS",
-// "on T", "off T", times in ps), drives clk, rst_n, cmp and rdy at their recorded times, and checks
-// the netlist's 44 outputs against the RTL's in every interval between two records, from the first
-// record in which the RTL's outputs are all known. It dumps the netlist's nets and its cells' pins
-// (+vcd=) by the rule of ctrl_vcd: from the start of frame 1 to the start of frame 9, frames counted
-// by its own smp's rise with cal_done high. It prints its counts and those instants beside the RTL's
-// as "name = number" lines, and "ctrl_gate: done" at its end; the post script judges them.
-
 `timescale 1ns / 1fs
 
 module ctrl_gate;
+    // The power bench's post script compiles this top with a copy of the routed netlist (6_final.v, its
+    // registers' outputs given a 1 fs delay, so that no register sees a value launched by the same clock
+    // edge through the zero-delay clock tree) and the kit's sg13g2_stdcell models. It reads the record
+    // that benches/cosim/ctrl_vcd.sv wrote in the co-simulation (+io=, lines "i T CRMY", "o T BITS",
+    // "on T", "off T", times in ps), drives clk, rst_n, cmp and rdy at their recorded times, and checks
+    // the netlist's 44 outputs against the RTL's in every interval between two records, from the first
+    // record in which the RTL's outputs are all known. It dumps the netlist's nets and its cells' pins
+    // (+vcd=) by the rule of ctrl_vcd: from the start of frame 1 to the start of frame 9, frames counted
+    // by its own smp's rise with cal_done high. It prints its counts and those instants beside the RTL's
+    // as "name = number" lines, and "ctrl_gate: done" at its end; the post script judges them.
+
     logic       clk = 1'bz, rst_n = 1'bz, cmp = 1'bz, rdy = 1'bz;  // set by the record's first line, at
                                                                   // time zero
     logic       smp, bst, cal, strobe, half, drdy, cal_done;
