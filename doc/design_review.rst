@@ -5,7 +5,7 @@ Each finding of the reviews: the failing case, its severity, the fix or the reas
 bench, row or test that covers it with its result. R1 to R10 are the design review of the
 architecture's first version; C1 and C2 the two cases of the second review; L1 to L5 the layout and
 model review (the paced-ladder design-review record). Rows are those of ``signoff/paced_ladder.toml``
-and ``benches/blocks.toml`` (the project's own) or of the locked limits. T7 is the 10-bit part of a finding of the 12-bit plan's review (the calibration's run time). Results: the CI run (``.ci/run``) on a clean clone of commit f977625 (2026-12-24, empty HOME: paced_ladder SIGNOFF PASS, 51 of 51 rows, pl_cdac SIGNOFF PASS), the drawn array simulated from its C-only extraction in every bench that holds it, except where a row names an earlier run (the sign-off run of 0a59a09 on the first drawing) or another run.
+and ``benches/blocks.toml`` (the project's own) or of the locked limits. T7 is the 10-bit part of a finding of the 12-bit plan's review (the calibration's run time). Results: the CI runs (``.ci/run``) on clean clones of commits f977625 and 3cc1f46 (2026-12-24, empty HOME: paced_ladder SIGNOFF PASS, 51 of 51 rows, pl_cdac SIGNOFF PASS, the same figures in both), the drawn array simulated from its C-only extraction in every bench that holds it, except where a row names an earlier run (the sign-off run of 0a59a09 on the first drawing) or another run.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. T7 is t
      - the run-time budget covered one transient, not the suite
      - moderate
      - budgets for the whole-converter transient, the cal seeds and the suite
-     - the CPU-minutes table below: with the calibration at 7 votes a step (T7) the suite took 185.1 run-minutes against the architecture's bar of 190 and a cal seed 2.49 against about 2.6 (f977625); the whole-converter transient of the power bench 7.9 (the architecture's 7)
+     - the CPU-minutes table below: with the calibration at 7 votes a step (T7) the suite took 204.5 run-minutes against the architecture's bar of 190 and a cal seed 2.75 against about 2.6 (CI of 3cc1f46, the table below); the CI of f977625, with the same decks and figures, took 185.1 and 2.49: every bench about 10 % faster, the machine's speed between runs (open in ``signoff/pending``: budget_runtime_suite, budget_runtime_cal_seed); the power bench 9.4 (7.9) against the architecture's 7 (budget_runtime_power)
    * - C1
      - the boosted sampler overstressed the gate oxide at the start of tracking (about 2.2 V)
      - serious
@@ -146,8 +146,9 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. T7 is t
      - the RTL bench's vote cases at 7 votes (splits of 3 and 4 of 7 with the model's noise on, steps
        with no ready; 145 steps checked, 13 split; planted faults caught); rows ``cal_cycles_7votes``
        and ``cal_cycles_7votes_seeds`` (at most 48): 45 cycles at every corner and over the 30 seeds;
-       ``cal_offset`` within +-0.31 LSB, as with 15 votes; the CPU-minutes table: cal 82.3 run-minutes
-       for 33 runs (2.49 a seed), the suite 185.1 against 190 (f977625)
+       ``cal_offset`` within +-0.31 LSB, as with 15 votes; the CPU-minutes table: cal 90.8 run-minutes
+       for 33 runs (2.75 a seed), the suite 204.5 against 190 (CI of 3cc1f46; 82.3 and 185.1 in the CI
+       of f977625, the same decks): open
 
 CPU-minutes of each bench (R10)
 -------------------------------
@@ -161,28 +162,28 @@ its bar 190.
 
 .. cpu-minutes: begin
 
-From the CI run (.ci/run) on a clean clone of commit f977625, 2026-12-24, empty HOME, 8 workers on 8 cores, 1519 s of wall time; paced_ladder SIGNOFF PASS (51 of 51 rows, 3 of 3 faults), pl_cdac SIGNOFF PASS.
+From the CI run (.ci/run) on a clean clone of commit 3cc1f46, 2026-12-24, empty HOME, 8 workers on 8 cores, 1712 s of wall time; paced_ladder SIGNOFF PASS (51 of 51 rows, 3 of 3 faults), pl_cdac SIGNOFF PASS.
 
 ============  ====  ===========  =========
 Bench         Runs  CPU-minutes  Longest
 ============  ====  ===========  =========
-cal             33         82.3       2.82
-dc               6         55.4      12.68
-sndr             3         16.9       5.75
-power            1          7.9       7.94
-comp             3          4.2       1.46
-sampler          3          3.6       1.30
-dnl              3          3.6       1.27
-comp_vos        33          3.6       0.13
-sampler_dc       3          1.9       0.78
-cdac_weights    30          1.7       0.08
-flow             1          1.5       1.47
-settle           3          1.4       0.53
-cp               3          0.8       0.28
-cdac             3          0.2       0.07
+cal             33         90.8       3.12
+dc               6         59.8      13.15
+sndr             3         19.3       6.50
+power            1          9.4       9.38
+comp             3          5.0       1.75
+comp_vos        33          4.8       0.18
+sampler          3          3.9       1.39
+dnl              3          3.2       1.17
+cdac_weights    30          1.9       0.09
+sampler_dc       3          1.8       0.67
+flow             1          1.7       1.73
+settle           3          1.4       0.48
+cp               3          1.2       0.39
+cdac             3          0.1       0.04
 rstring          3          0.1       0.03
 logic            1          0.0       0.01
-whole suite    132        185.1
+whole suite    132        204.5
 ============  ====  ===========  =========
 
 .. cpu-minutes: end

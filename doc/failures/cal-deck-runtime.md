@@ -54,4 +54,9 @@ of 15 (the architecture's timing: 45 cycles in place of 85), the lever that the 
 since the cost follows the simulated cycles. In the CI run of f977625 (2026-12-24, 8 runs side by side
 on 8 cores) the 33 cal runs took 82.3 run-minutes, 2.49 a seed (longest 2.82), against about 2.6; the
 dc runs 55.4 and the whole suite 185.1 against its bar of 190. The trim codes and trip points over the
-30 seeds kept their extremes and sigma (datasheet, section Calibration and reset). Met.
+30 seeds kept their extremes and sigma (datasheet, section Calibration and reset).
+The CI run of 3cc1f46 (the same decks, the same figures, the machine otherwise idle) counted 90.8
+run-minutes for the cal runs (2.75 a seed) and 204.5 for the suite: every bench about 10 % longer than
+in the CI of f977625. Against the bar of 190 the suite is met in one run and missed in the other, so
+it stays open (signoff/pending: budget_runtime_suite, budget_runtime_cal_seed). Left to try: the string's
+108 transistors are static through calibration and a third of the loaded devices (attempt 6 above).
