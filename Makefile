@@ -19,7 +19,7 @@ BUILD     := build
 RTL      := rtl/pl_strdec.sv rtl/pl_offcal.sv rtl/pl_ctrl.sv
 COSIM    := $(BUILD)/cosim/pl_ctrl.vvp $(BUILD)/cosim/ctrl_vcd.vvp $(BUILD)/cosim/cal_wrap.vvp \
             $(BUILD)/cosim/dnl_seq.vvp
-GDS      := $(BUILD)/layout/pl_cdac.gds
+GDS      := $(BUILD)/layout/pl_cdac.gds $(BUILD)/layout/pl12_cdac.gds
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cosim layout layout-png demo test pytest rtl-test signoff crossings mismatch solver linearity plots clean
@@ -40,12 +40,12 @@ $(BUILD)/cosim/%.vvp: benches/cosim/%.sv $(RTL)
 # The drawn array, from source (GDS never committed).
 layout: $(GDS)
 
-$(GDS): layout/pl_cdac.py
+$(GDS) &: layout/pl_cdac.py
 	$(PYTHON_EXE) layout/pl_cdac.py
 
 # The committed picture of the layout (doc/pl_cdac_layout.png), from the same script.
 layout-png: $(GDS)
-	$(PYTHON_EXE) layout/pl_cdac.py --png doc/pl_cdac_layout.png
+	$(PYTHON_EXE) layout/pl_cdac.py --png doc/pl_cdac_layout.png --png12 doc/pl12_cdac_layout.png
 
 # The controller's own bench (behavioural array and comparator): the same script that the sign-off
 # command bench `logic` runs; it prints rtl_checks and rtl_fails.

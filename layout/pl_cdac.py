@@ -1,4 +1,4 @@
-"""pl_cdac layout: the differential capacitor array."""
+"""pl_cdac layout: the differential capacitor arrays of the 10-bit and the 12-bit converter."""
 import os
 import sys
 
@@ -33,17 +33,22 @@ COLLECT = ["xp", "bp3", "bp2", "bp1", "bp0", "bn0", "bn1", "bn2", "bn3", "xn"]  
 Y_COLLECT, COLLECT_PITCH = -5.0, 0.8
 Y_ROW = -23.0       # driver row: y = 0 is the NMOS active top
 
-ly = db.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("pl_cdac")
-L = {name: ly.layer(*ld) for name, ld in {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "M2": (10, 0), "NWell": (31, 0),
-    "Via1": (19, 0), "Via2": (29, 0), "M3": (30, 0), "Via3": (49, 0), "M4": (50, 0), "Via4": (66, 0),
-    "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0)}.items()}
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "M1": (8, 0), "M2": (10, 0), "NWell": (31, 0),
+          "Via1": (19, 0), "Via2": (29, 0), "M3": (30, 0), "Via3": (49, 0), "M4": (50, 0), "Via4": (66, 0),
+          "M5": (67, 0), "TV1": (125, 0), "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0)}
 LABEL = {"M2": (10, 25), "M3": (30, 25), "M5": (67, 25), "TM1": (126, 25), "TM2": (134, 25)}
 VIA = {"Via1": ("M1", "M2", 0.19, 0.22), "Via2": ("M2", "M3", 0.19, 0.22), "Via3": ("M3", "M4", 0.19, 0.22),
        "Via4": ("M4", "M5", 0.19, 0.22), "TV1": ("M5", "TM1", 0.42, 0.42), "TV2": ("TM1", "TM2", 0.9, 1.06)}
-pcells = {}
+
+
+def begin(name):
+    """A new layout with one top cell, name, into which every function below draws."""
+    global ly, top, L, pcells
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(name)
+    L = {layer: ly.layer(*ld) for layer, ld in LAYERS.items()}
+    pcells = {}
 
 
 def box(layer, x1, y1, x2, y2):
@@ -162,7 +167,9 @@ def dummy(col, row):
         box("TV1", tv - 0.21, cy - 0.21, tv + 0.21, cy + 0.21)
 
 
-def array():
+def array(trunk=5.5):
+    """The core, the dummy ring, the vss frame and screens, the top-plate buses and trunks (the topp
+    trunk trunk um north of the frame) and the collector lines."""
     tracks = []
     for row in range(ROWS):
         for col in range(COLS):
@@ -205,7 +212,7 @@ def array():
     # top-plate buses along the core, each up to a TopVia2 beside the top core row's plates, then on
     # TopMetal2 over the dummy row and the frame (a TopMetal1 bus there ran 2 um from the dummies' top
     # plates): N (topn) onto a TopMetal2 trunk, P (topp) down a TopVia2 again onto a TopMetal1 trunk
-    y_tv2, y_trunk = y_n + 1.6, y_n + 5.5
+    y_tv2, y_trunk = y_n + 1.6, y_n + trunk
     y_bus = PITCH + 2.65                                    # the lowest core row's stubs
     yv = PITCH * (ROWS - 2) + 5.5                           # the first TopVia2s
     for j, side in BUSES.items():
@@ -322,13 +329,17 @@ def out_offset(ngn, ngp):
     return (min(drains) + max(drains) + 0.16) / 2
 
 
-def driver_row():
+def driver_row(bits=(3, 2, 1, 0)):
+    """The bottom-plate drivers and bit paths, one slot of two column gaps a bit, west to east. pl12_cdac
+    adds r in the slot east of bit 0 (gaps 8 and 9, under the east dummy column), with the unit's sizes;
+    its two outputs are returned for redundant() to wire, since r's plates lie outside the core."""
     # sizes as the schematic: drivers n 4u/2, 2u, 1u, 0.5u and p twice that; the bit-path gates n 0.5u, p 1u
-    size = {3: (2.0, 2, 2.0, 4), 2: (2.0, 1, 2.0, 2), 1: (1.0, 1, 2.0, 1), 0: (0.5, 1, 1.0, 1)}
-    ties = []
-    for k in (3, 2, 1, 0):
+    size = {3: (2.0, 2, 2.0, 4), 2: (2.0, 1, 2.0, 2), 1: (1.0, 1, 2.0, 1), 0: (0.5, 1, 1.0, 1), "r": (0.5, 1, 1.0, 1)}
+    slot = {3: 0, 2: 1, 1: 2, 0: 3, "r": 4}
+    ties, outs = [], {}
+    for k in bits:
         wn, ngn, wp, ngp = size[k]
-        gp, gn = gap_x(2 * (3 - k)), gap_x(2 * (3 - k) + 1)      # outputs rise in column gaps
+        gp, gn = gap_x(2 * slot[k]), gap_x(2 * slot[k] + 1)      # outputs rise in column gaps
         # P driver (gate on its right), then the TG, the inverter and the N driver
         x_dp = gp - out_offset(ngn, ngp)
         dp = pair(x_dp, "inv", wn, ngn, wp, ngp, gate_right=True)
@@ -347,7 +358,7 @@ def driver_row():
             box("M1", tg[src][0], tg[src][1] - 0.15, xb + 0.2, tg[src][1] + 0.15)
             stack(xb, tg[src][1], "M1", "M3")
         wire("M3", xb, yb, xb, tg["src_p"][1], 0.3)
-        label("M3", f"b{k}", xb, yb + 0.3)
+        label("M3", "r" if k == "r" else f"b{k}", xb, yb + 0.3)
         for pad, rail in (("gate_p", "vss"), ("gate_n", "vdd")):
             x, y = tg[pad]
             stack(x, y, "M1", "M3")
@@ -364,6 +375,9 @@ def driver_row():
         for drv, net in ((dp, f"bp{k}"), (dn, f"bn{k}")):
             x, y = drv["out"]
             stack(x, y, "M1", "M3")
+            if k == "r":
+                outs[net] = (x, y)
+                continue
             wire("M3", x, y, x, line_y(net) + 0.2, 0.4)
             box("Via2", x - 0.095, line_y(net) - 0.095, x + 0.095, line_y(net) + 0.095)
     # ties at both ends and between the bits (LU.a: every PMOS within 20 um of an NWell tie)
@@ -380,6 +394,81 @@ def driver_row():
         box(metal, x - 1.3, lo, x + 1.3, hi)
     for via in ("Via2", "Via3", "Via4"):
         vias(via, x - 1.3, lo, x + 1.3, hi, margin=0.1)
+    return outs
+
+
+# ------------------------------------------------------------------- pl12_cdac: the redundant half unit
+# r = Cu / 2 a side, outside the core's map and its dummy ring (r's weight is measured by the controller,
+# so its matching is free): in the band north of the vss frame, between the topn trunk (TopMetal2) and
+# the topp trunk (TopMetal1), r_P west of the centre and r_N east of it, mirrored. Each reaches its own
+# trunk with one 2 um TopMetal1 stub as a unit does, and no top-plate wire crosses the other's; r_N's stub
+# lands on a TopVia2 at the end of the topn trunk. The topp trunk moves 2.8 um north (TRUNK12): at 1.3 um
+# r_N's plate 2.7 um below it gave C(topp, topn) 2.21 fF, at 2.8 um 1.95 (pl_cdac 1.78). The
+# bottom-plate tracks leave south under the vss frame (Metal2 for bpr, Metal3 for bnr, so that they cross
+# where they turn), run east under it, then south outside the east frame on Metal4 to r's drivers in the
+# driver row's fifth slot.
+RW, RL = 7.3, 3.65               # r's MIM, um: w (x) and l (y), half the unit's area
+TRUNK12 = 8.3                    # the topp trunk's offset north of the frame (pl_cdac: 5.5)
+R_Y = 0.4 + 0.6                  # r's MIM bottom edge above the frame: its Metal5 rim 0.4 um clear of it
+R_X = {"P": 35.1, "N": 2 * gap_x(4) - 35.1 - RW}   # r_P's rim 1.5 um west of the topn trunk; r_N mirrored
+R_LINE = {"P": ("M2", -2.0), "N": ("M3", -1.0)}     # each track's layer and y under the frame (from its top)
+R_EAST = {"P": 123.0, "N": 121.0}  # x of its Metal4 run south, outside the east vss frame
+R_JOG = {"P": -4.3, "N": -6.0}    # y where each driver output turns east, between the collectors and the frame
+
+
+def redundant(outs):
+    """Both r units, their top-plate stubs and their bottom-plate tracks round the east side to the
+    drivers (outs: their output bars, from driver_row)."""
+    y_n = PITCH * (ROWS - 1) + 7.9 + 3.1                    # the frame's north edge
+    y_tv2, y_trunk = y_n + 1.6, y_n + TRUNK12
+    for side in "PN":
+        x, y = R_X[side], y_n + R_Y
+        params = {"w": RW * 1e-6, "l": RL * 1e-6}
+        place("cmim", params, x, y)
+        plate = pcells[("cmim", tuple(sorted(params.items())))].dbbox_per_layer(L["TM1"])
+        if side == "P":
+            # the stub north onto the topp trunk, 0.3 um into the plate as a unit's
+            cx = x + RW / 2
+            box("TM1", cx - 1.0, y + plate.top - 0.3, cx + 1.0, y_trunk + 1.0)
+            track = x + 0.7
+        else:
+            # the stub west onto a TopVia2 at the topn trunk's end, which TopMetal2 extends to it
+            yc, g = y + RL / 2, x - 2.35
+            box("TM1", g, yc - 1.0, x + plate.left + 0.3, yc + 1.0)
+            box("TM1", g - 0.95, yc - 0.95, g + 0.95, yc + 0.95)
+            box("TV2", g - 0.45, yc - 0.45, g + 0.45, yc + 0.45)
+            box("TM2", g - 1.0, y_tv2 - 0.7, g + 1.0, yc + 1.0)   # 2 um wide (TM2.a), down to the trunk's foot
+            track = x + 6.6
+        # the unit's bottom-plate stack (2 x 2 Via4, 2 x 2 Via3) onto a Metal3 track that leaves south
+        net = "bpr" if side == "P" else "bnr"
+        yv = y + 1.0
+        box("M4", track - 0.4, yv - 0.4, track + 0.4, yv + 0.4)
+        vias("Via4", track - 0.4, yv - 0.4, track + 0.4, yv + 0.4, margin=0.1)
+        box("M3", track - 0.4, yv - 0.4, track + 0.4, yv + 0.4)
+        vias("Via3", track - 0.4, yv - 0.4, track + 0.4, yv + 0.4, margin=0.1)
+        metal, dy = R_LINE[side]
+        yl, xe, yj = y_n + dy, R_EAST[side], R_JOG[side]
+        wire("M3", track, yv, track, yl - 0.2, 0.4)
+        if metal == "M2":
+            stack(track, yl, "M2", "M3")
+            wire("M2", track, yl, xe + 0.2, yl, 0.4)
+            stack(xe, yl, "M2", "M4")
+        else:
+            wire("M3", track, yl, xe + 0.2, yl, 0.4)
+            stack(xe, yl, "M3", "M4")
+        wire("M4", xe, yj - 0.2, xe, yl + 0.2, 0.4)
+        xo, yo = outs[net]
+        wire("M3", xo, yo, xo, yj + 0.2, 0.4)
+        if side == "P":
+            # east on Metal3, under bnr's Metal4 run, and up a Via3 at its own
+            wire("M3", xo - 0.2, yj, xe + 0.2, yj, 0.4)
+            stack(xe, yj, "M3", "M4")
+            label("M3", net, xo + 2.0, yj)
+        else:
+            # east on Metal4 to its run
+            stack(xo, yj, "M3", "M4")
+            wire("M4", xo - 0.2, yj, xe + 0.2, yj, 0.4)
+            label("M3", net, xo, yj - 2.0)
 
 
 def neighbour_mix():
@@ -402,11 +491,11 @@ def neighbour_mix():
         print(f"{bit:>3}  {row[0]:5d}  {row[1]:14d} {row[2]:5d} {row[3]:5d}  {row[4]:15d} {row[5]:5d} {row[6]:5d}  {row[7]:7.2f}  {row[8]:7.2f}")
 
 
-def picture(path):
+def picture(gds, path):
     """A small PNG of the drawing, for the datasheet."""
     import klayout.lay as lay
     view = lay.LayoutView()
-    view.load_layout(OUT)
+    view.load_layout(gds)
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -415,7 +504,10 @@ def picture(path):
 
 
 OUT = "build/layout/pl_cdac.gds"
+OUT12 = "build/layout/pl12_cdac.gds"
 if __name__ == "__main__":
+    # pl_cdac, the 10-bit array
+    begin("pl_cdac")
     array()
     driver_row()
     neighbour_mix()
@@ -423,4 +515,12 @@ if __name__ == "__main__":
     ly.write(OUT)
     print(f"wrote {OUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
     if "--png" in sys.argv:
-        picture(sys.argv[sys.argv.index("--png") + 1])
+        picture(OUT, sys.argv[sys.argv.index("--png") + 1])
+    # pl12_cdac, the 12-bit array: the same core, ring and drivers, and r a side
+    begin("pl12_cdac")
+    array(TRUNK12)
+    redundant(driver_row((3, 2, 1, 0, "r")))
+    ly.write(OUT12)
+    print(f"wrote {OUT12}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+    if "--png12" in sys.argv:
+        picture(OUT12, sys.argv[sys.argv.index("--png12") + 1])
