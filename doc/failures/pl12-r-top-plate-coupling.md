@@ -17,10 +17,11 @@ Fix (layout/pl_cdac.py, redundant() and TRUNK12): r_P and r_N in the band north 
 about the centre; r_P's stub goes straight north onto the topp trunk, r_N's west onto a TopVia2 at the
 end of the topn trunk, so no top-plate wire crosses the other side's; the topp trunk moves 2.8 um north
 of pl_cdac's place. Extraction: C(topp, topn) 1.95 fF, topp 39.40 fF and topn 32.71 fF in all
-(of which r's own plate-to-rim 0.46 and 0.41 fF). Variants measured on the way (trunk 1.3 / 2.8 /
-3.8 um north, r 0.4 or 1.4 um from the frame, r_P 2 um further west): the frame distance and the x
-place moved nothing by more than 0.17 fF; the trunk's distance is what counts, and 3.8 um gained only
-0.08 fF more on C(topp, topn) for a taller cell.
+(of which r's own plate-to-rim 0.46 and 0.41 fF). Variants measured on the way: r and the trunk both
+1 um further from the frame (the same gap between them) 2.12 and 1.87 fF where 2.21 and 1.95; r_P
+2 um further west (r_N mirrored) no change in C(topp, topn) and 0.16 fF more on topn. The gap between
+r_N and the topp trunk is what counts; at 2.8 um the trunk's two TopMetal2 risers add 0.42 fF to
+C(topp, vss) against 0.26 fF taken off C(topp, topn), which counts twice.
 
 A first version of the fix drew the TopMetal2 end of the topn trunk 1.9 um tall (TM2.a, 2.0 um
 minimum, three errors in the kit's deck): now 2 um wide down to the trunk's foot. DRC clean, LVS
