@@ -16,7 +16,7 @@ drawing in the paced-ladder architecture, section Layout of pl_cdac).
 Fix (layout/pl_cdac.py, redundant() and TRUNK12): r_P and r_N in the band north of the frame, mirrored
 about the centre; r_P's stub goes straight north onto the topp trunk, r_N's west onto a TopVia2 at the
 end of the topn trunk, so no top-plate wire crosses the other side's; the topp trunk moves 2.8 um north
-of pl_cdac's place. Extraction: C(topp, topn) 1.95 fF, topp 39.40 fF and topn 32.71 fF in all
+of pl_cdac's place. Extraction: C(topp, topn) 1.95 fF, topp 39.40 fF and topn 32.72 fF in all
 (of which r's own plate-to-rim 0.46 and 0.41 fF). Variants measured on the way: r and the trunk both
 1 um further from the frame (the same gap between them) 2.12 and 1.87 fF where 2.21 and 1.95; r_P
 2 um further west (r_N mirrored) no change in C(topp, topn) and 0.16 fF more on topn. The gap between
