@@ -20,7 +20,7 @@ RTL      := rtl/pl_strdec.sv rtl/pl_offcal.sv rtl/pl_ctrl.sv
 COSIM    := $(BUILD)/cosim/pl_ctrl.vvp $(BUILD)/cosim/ctrl_vcd.vvp $(BUILD)/cosim/cal_wrap.vvp \
             $(BUILD)/cosim/dnl_seq.vvp
 GDS      := $(BUILD)/layout/pl_cdac.gds $(BUILD)/layout/pl12_cdac.gds
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS  := $(filter-out %.limits.toml %_corners.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cosim layout layout-png demo test pytest rtl-test signoff crossings mismatch solver linearity plots clean
 
