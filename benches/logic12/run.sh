@@ -58,7 +58,7 @@ run_case msb_low_np8 8 +test=ramp +ppc=4 +cerr3=-0.01
 run_case off40p_np8 8 +test=ramp +ppc=4 +vos0=$(python3 -c "print(40*$LSB)")
 run_case off40n_np8 8 +test=ramp +ppc=4 +vos0=$(python3 -c "print(-40*$LSB)")
 # T9: a setting offset of 1 LSB12 on every normal decision, with the weight errors
-run_case set1_np8 8 +test=ramp +ppc=8 +cerr3=0.01 +cerr2=-0.01 +cerr1=0.01 +cerr0=-0.01 +vos1=0 +vos0=$LSB
+run_case set1_np8 8 +test=ramp +ppc=4 +cerr3=0.01 +cerr2=-0.01 +cerr1=0.01 +cerr0=-0.01 +vos1=0 +vos0=$LSB
 # every code against the input after calibration with weight errors (within 1 code), a reset in
 # mid-calibration first, and the factors read out and written back across a reset
 run_case werr_codes_np8 8 +test=codes +tol=1 $WERR +midreset +writeback

@@ -61,6 +61,30 @@ def cal_record(run_dir):
     return searches, factors
 
 
+def string_positions(run_dir, header, netlist):
+    """The strings' differential position X(c) in steps at every code c, from the tap table of
+    benches/pl12/rstring12.sp run here: X(c) = ((xn - xp)(c) - (xn - xp)(0)) / (2 VREF' / 1024), VREF' =
+    vrefp - vrefn at the pins in that run (the reference that the array's drivers see as well)."""
+    P.run_deck("taps12", os.path.join(ROOT, "benches", "pl12", "rstring12.sp"), run_dir, header, netlist,
+               subst={r"^wrdata taps12\.txt vp vn$":
+                      "let vrp = v(vrefp)\nlet vrn = v(vrefn)\nwrdata taps12.txt vp vn vrp vrn"})
+    path = os.path.join(run_dir, "taps12.txt")
+    rows = []
+    with open(path) as fh:
+        for ln in fh:
+            f = ln.split()
+            try:
+                rows.append([float(x) for x in f])
+            except ValueError:
+                continue        # the names line
+    if len(rows) != 1024 or any(len(r) != 5 for r in rows):
+        raise P.BenchError(f"taps12: {path} holds {len(rows)} rows, not 1024 of code, xp, xn, vrefp, vrefn")
+    if any(int(round(r[0])) != i for i, r in enumerate(rows)):
+        raise P.BenchError("taps12: the table's codes are not 0..1023 in order")
+    d0 = rows[0][2] - rows[0][1]
+    return [((r[2] - r[1]) - d0) / (2.0 * (r[3] - r[4]) / 1024.0) for r in rows]
+
+
 def config_word(k, bk):
     """b3 b2 b1 b0 r as a number (r the least significant) in a search of weight k with b_k = bk."""
     return (1 << k) if bk else (1 << k) - 1
@@ -96,7 +120,7 @@ def main():
         # the reference, part 1: the array alone (charge run), 256 C_k / C_x in LSB12
         cw = P.run_deck("cdac12_weights", os.path.join(ROOT, "benches", "pl12", "cdac12_weights.sp"),
                         run_dir, header, netlist)
-        wc = P.need(cw, [f"w{n}_lsb12" for n in NAMES], "cdac12_weights")
+        wc = P.need(cw, ["wr_lsb12", "w0_lsb12", "w1_lsb12", "w2_lsb12", "w3_lsb12"], "cdac12_weights")
         # part 2: the kick in each search's configuration (trip point on the floating plates, V)
         cfgs = []
         for k in range(5):
@@ -112,10 +136,7 @@ def main():
         trips = P.need(kick, [f"trip{i}" for i in range(len(cfgs))], "kick12")
         # the strings' differential position at every code, in steps: X(c) = 1024 ((xn - xp)(c) -
         # (xn - xp)(0)) / (2 VREF'), VREF' the reference at the pins in the tap run
-        taps = P.string12_taps(run_dir, header, netlist) if hasattr(P, "string12_taps") else None
-        if taps is None:
-            raise P.BenchError("dc12: no tap table")
-        xpos = taps
+        xpos = string_positions(run_dir, header, netlist)
 
         worst = 0.0
         for k in range(5):
