@@ -79,7 +79,7 @@ bport t4 0 v = max(v(t4_c), v(por))
 xsamp vinp vinn topp topn vmid smp bst cal vdd 0 pl_sampler
 xcdac topp topn b3 b2 b1 b0 xp vrefn vrefp vrefn vdd 0 pl_cdac
 xstrp vrefp vrefn sm0 sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 xp vmid vdd 0 pl_rstring
-xcomp topp topn strobe t4 t3 t2 t1 t0 half cmp cmpn rdy vdd 0 pl_comp
+xcomp topp topn strobe t4 t3 t2 t1 t0 half 0 cmp cmpn rdy vdd 0 pl_comp
 
 btrim trimc 0 v = (v(t4)>{vdd/2} ? 16 : 0) + (v(t3)>{vdd/2} ? 8 : 0) + (v(t2)>{vdd/2} ? 4 : 0)
 + + (v(t1)>{vdd/2} ? 2 : 0) + (v(t0)>{vdd/2} ? 1 : 0)

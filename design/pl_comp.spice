@@ -1,6 +1,6 @@
 * pl_comp: StrongARM comparator with offset trim
 
-.subckt pl_comp inp inn clk trim4 trim3 trim2 trim1 trim0 half outp outn rdy vdd vss
+.subckt pl_comp inp inn clk trim4 trim3 trim2 trim1 trim0 half quiet outp outn rdy vdd vss
 
 * ---- strobe inverter: clkb is low in evaluation (tail on), high in reset (reset switches on)
 XMCKP clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u   ; drives the 10 um strobe-switch gate and four reset gates (about 25 fF) with edges near 100 ps
@@ -106,6 +106,54 @@ XSphalf xphalf half vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1
 XCAndum fn xndum cap_cmim w=1.14u l=1.14u   ; dummy of the half unit on fn, always off: A = 1 C0
 XCBndum xndum vss cap_cmim w=1.14u l=1.14u   ; B = A: with the switch off the unit is A/2, so it steps its node by 0.5 C0
 XSndum xndum vss vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u   ; switch, 0.3 um per C0 of A (R_on A < 50 ps; junction in the binary ratio)
+
+
+* ---- quiet setting (quiet = 1, the 12-bit version's string and calibration decisions): about 7 times
+* the integrating capacitance on fp and fn (the input-referred noise estimate falls from 0.34 to about
+* 0.14 mV at tt), paid in integration time. Each side has a quiet node (fqp, fqn) behind an NMOS series
+* switch; quiet = 0 leaves only that switch's drain on fp/fn (about 2 fF), the quiet nodes reset with
+* the rest and stay at 0 V. On each quiet node: a fixed capacitor and a copy of the trim bank scaled by
+* q = 7 (bit k on: q 2^(k-1) C0 to vss, off: only its switch's junction), so that the trim step keeps
+* its share of the node's capacitance, and the trim its gain, in both settings (the design review
+* record, finding T9). Above about VDD - Vtn the series switch lets go, and fp/fn finish the decision
+* at their own load.
+XMQP fp quiet fqp vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; quiet series switch, fp side: about 300 ohm at tt into 0.48 pF (0.15 ns against a 2.6 ns integration); 2 fingers, the shared drain on fp
+XMQN fn quiet fqn vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; quiet series switch, fn side, equal to XMQP
+XMRQP fqp clkb vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u   ; reset of fqp (and of fp through XMQP): 0.48 pF from about 0.8 V, tau about 1 ns at tt, microvolts left after the 17.9 ns reset
+XMRQN fqn clkb vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u   ; reset of fqn, equal to XMRQP
+XCQP fqp vss cap_cmim w=15.178u l=15.178u   ; fixed quiet capacitor, fp side, 348 fF: with the quiet bank, q times fp's own load (about 74 fF at code 16, 52 of it the trim bank, whose common part the quiet bank lacks)
+XCQN fqn vss cap_cmim w=15.178u l=15.178u   ; fixed quiet capacitor, fn side, equal to XCQP
+XCQPC fqp vss cap_cmim w=2.177u l=2.177u   ; quiet centring unit on fp, q C0/2 = 7.5 fF: code 16 balanced in the quiet setting as the fp centring unit does in the normal one
+XCQN4 fqn xqn4 cap_cmim w=8.866u l=8.866u   ; quiet bank bit 4, fn side (on when trim4 = 1): q 2^3 C0 = 119.3 fF
+XSQN4 xqn4 trim4 vss vss sg13_lv_nmos w=5.6u l=0.13u as=1.624p ad=1.624p ps=11.78u pd=11.78u   ; its switch, 0.1 um per C0 (R_on C about 0.15 ns; junction in the binary ratio)
+XCQN3 fqn xqn3 cap_cmim w=6.254u l=6.254u   ; quiet bank bit 3, fn side (on when trim3 = 1): q 2^2 C0 = 59.7 fF
+XSQN3 xqn3 trim3 vss vss sg13_lv_nmos w=2.8u l=0.13u as=0.812p ad=0.812p ps=6.18u pd=6.18u   ; its switch, 0.1 um per C0 (R_on C about 0.15 ns; junction in the binary ratio)
+XCQN2 fqn xqn2 cap_cmim w=4.407u l=4.407u   ; quiet bank bit 2, fn side (on when trim2 = 1): q 2^1 C0 = 29.8 fF
+XSQN2 xqn2 trim2 vss vss sg13_lv_nmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u   ; its switch, 0.1 um per C0 (R_on C about 0.15 ns; junction in the binary ratio)
+XCQN1 fqn xqn1 cap_cmim w=3.101u l=3.101u   ; quiet bank bit 1, fn side (on when trim1 = 1): q 2^0 C0 = 14.9 fF
+XSQN1 xqn1 trim1 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.203p ad=0.203p ps=1.98u pd=1.98u   ; its switch, 0.1 um per C0 (R_on C about 0.15 ns; junction in the binary ratio)
+XCQN0 fqn xqn0 cap_cmim w=2.177u l=2.177u   ; quiet bank bit 0, fn side (on when trim0 = 1): q 2^-1 C0 = 7.5 fF
+XSQN0 xqn0 trim0 vss vss sg13_lv_nmos w=0.35u l=0.13u as=0.1015p ad=0.1015p ps=1.28u pd=1.28u   ; its switch, 0.1 um per C0 (R_on C about 0.15 ns; junction in the binary ratio)
+XCQP4 fqp xqp4 cap_cmim w=8.866u l=8.866u   ; quiet bank bit 4, fp side (on when trim4 = 0): q 2^3 C0 = 119.3 fF
+XSQP4 xqp4 trimb4 vss vss sg13_lv_nmos w=5.6u l=0.13u as=1.624p ad=1.624p ps=11.78u pd=11.78u   ; its switch, 0.1 um per C0 (R_on C about 0.15 ns; junction in the binary ratio)
+XCQP3 fqp xqp3 cap_cmim w=6.254u l=6.254u   ; quiet bank bit 3, fp side (on when trim3 = 0): q 2^2 C0 = 59.7 fF
+XSQP3 xqp3 trimb3 vss vss sg13_lv_nmos w=2.8u l=0.13u as=0.812p ad=0.812p ps=6.18u pd=6.18u   ; its switch, 0.1 um per C0 (R_on C about 0.15 ns; junction in the binary ratio)
+XCQP2 fqp xqp2 cap_cmim w=4.407u l=4.407u   ; quiet bank bit 2, fp side (on when trim2 = 0): q 2^1 C0 = 29.8 fF
+XSQP2 xqp2 trimb2 vss vss sg13_lv_nmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u   ; its switch, 0.1 um per C0 (R_on C about 0.15 ns; junction in the binary ratio)
+XCQP1 fqp xqp1 cap_cmim w=3.101u l=3.101u   ; quiet bank bit 1, fp side (on when trim1 = 0): q 2^0 C0 = 14.9 fF
+XSQP1 xqp1 trimb1 vss vss sg13_lv_nmos w=0.7u l=0.13u as=0.203p ad=0.203p ps=1.98u pd=1.98u   ; its switch, 0.1 um per C0 (R_on C about 0.15 ns; junction in the binary ratio)
+XCQP0 fqp xqp0 cap_cmim w=2.177u l=2.177u   ; quiet bank bit 0, fp side (on when trim0 = 0): q 2^-1 C0 = 7.5 fF
+XSQP0 xqp0 trimb0 vss vss sg13_lv_nmos w=0.35u l=0.13u as=0.1015p ad=0.1015p ps=1.28u pd=1.28u   ; its switch, 0.1 um per C0 (R_on C about 0.15 ns; junction in the binary ratio)
+XCQPH fqp xqph cap_cmim w=2.177u l=2.177u   ; quiet half-step unit on fp, on when half = 1: q C0/2, half a quiet step (the calibration's rounding)
+XSQPH xqph half vss vss sg13_lv_nmos w=0.35u l=0.13u as=0.1015p ad=0.1015p ps=1.28u pd=1.28u   ; its switch, as quiet bank bit 0
+XCQND fqn xqnd cap_cmim w=2.177u l=2.177u   ; dummy of the quiet half unit on fn, always off (its junction matches the half unit's off state)
+XSQND xqnd vss vss vss sg13_lv_nmos w=0.35u l=0.13u as=0.1015p ad=0.1015p ps=1.28u pd=1.28u   ; its switch, off
+* the strobe's kick on vb (see XCVB) lifts the tail current for about 2 ns, most of a quiet integration
+* at ff_hot: in the quiet setting vb gets four times its decoupling, so the integration runs at about
+* the static tail current (the noise estimate at ff_hot falls from 0.18 to 0.16 mV at q = 10; no
+* effect at ss_cold, whose tail has no headroom to gain)
+XCVQ vb xvq cap_cmim w=16u l=16u   ; 394 fF quiet decoupling of vb, four times XCVB, bottom plate switched to vss
+XSVQ xvq quiet vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; its switch: vb's decoupling is static, so 1 um is enough; off, it leaves vb its junction only
 
 * ---- StrongARM output inverters, skewed to a high threshold (strong PMOS, weak NMOS) so the
 * common-mode rise of sp/sn before regeneration does not reach the latch; equal loads on sp/sn

@@ -11,5 +11,5 @@ xcdac topp topn b3 b2 b1 b0 xp xn vrefp vrefn vdd vss pl_cdac
 xstrp vrefp vrefn sm0 sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 xp vmid vdd vss pl_rstring
 xstrn vrefn vrefp sm0 sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 xn vmidn vdd vss pl_rstring
 * comparator on the top plates
-xcomp topp topn strobe trim4 trim3 trim2 trim1 trim0 half cmp cmpn rdy vdd vss pl_comp
+xcomp topp topn strobe trim4 trim3 trim2 trim1 trim0 half vss cmp cmpn rdy vdd vss pl_comp
 .ends pl_core

@@ -25,7 +25,7 @@ bt2 trim2 0 v=v(c2)*v(vdd)
 bt1 trim1 0 v=v(c1)*v(vdd)
 bt0 trim0 0 v=v(c0)*v(vdd)
 bth half 0 v=v(ch)*v(vdd)
-xdut inp inn clk trim4 trim3 trim2 trim1 trim0 half outp outn rdy vdd vss pl_comp
+xdut inp inn clk trim4 trim3 trim2 trim1 trim0 half vss outp outn rdy vdd vss pl_comp
 * wire and controller-input load estimates, as in the comparator's bench
 cop outp 0 5f
 con outn 0 5f
