@@ -3,7 +3,7 @@ kick12: the comparator's trip point on the 12-bit array's floating top plates in
 * The 10-bit kick deck's method (benches/model/kick.sp) on pl12_core with the extracted pl12_cdac, for the
 * reference of the weight row (the design review record, T8): the sampler in hold and cal low, a
 * configuration on the cap bits, r and the strings, the plates held at 0.5 +- vt/2 by ideal switches
-* until 35 ns, then floating; one strobe at 40 ns in the quiet setting (as every calibration decision),
+* until 3 ns, then floating; one strobe at 5 ns (a 28 MHz high phase) in the quiet setting (as every calibration decision),
 * trim 16, half 0; vt by bisection. The configurations (cap word b3 b2 b1 b0 r as a number, string code)
 * come from the bench script (benches/pl12/dc12.py), which sets the compose lines below.
 vvdd vdd_s 0 {vdd}
@@ -87,7 +87,7 @@ vsl31 sl31 0 0
 vsl32 sl32 0 0
 vt4 trim4 0 {vdd}
 vq quiet 0 {vdd}
-vstr strobe 0 pulse(0 {vdd} 40n 0.1n 0.1n 17.757n 35.714n)
+vstr strobe 0 pulse(0 {vdd} 5n 0.1n 0.1n 17.757n 35.714n)
 xcore vinp vinn vrefp vrefn 0 0 0 strobe quiet b3 b2 b1 b0 r
 + sm0 sm1 sm2 sm3 sm4 sm5 sm6 sm7 sm8 sm9 sm10 sm11 sm12 sm13 sm14 sm15 sm16 sm17 sm18 sm19 sm20 sm21 sm22 sm23 sm24 sm25 sm26 sm27 sm28 sm29 sm30 sm31 sm32
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 sl16 sl17 sl18 sl19 sl20 sl21 sl22 sl23 sl24 sl25 sl26 sl27 sl28 sl29 sl30 sl31 sl32
@@ -98,7 +98,7 @@ crd rdy 0 5f
 vt vt 0 dc 0
 bcp cp 0 v=0.5+0.5*v(vt)
 bcn cn 0 v=0.5-0.5*v(vt)
-vhold hold 0 pwl(0 1 35n 1 35.1n 0)
+vhold hold 0 pwl(0 1 3n 1 3.1n 0)
 .model swh sw vt=0.5 vh=0.1 ron=1 roff=1e15
 sp cp xcore.topp hold 0 swh
 sn cn xcore.topn hold 0 swh
@@ -147,16 +147,16 @@ while ic < ncfg
     alter @vsl{$&k}[dc] = on
     let k = k + 1
   end
-  * 8 halvings of +-4 mV: 31 uV (0.06 LSB12)
-  let lo = -0.004
-  let hi = 0.004
+  * 7 halvings of +-2 mV: 31 uV (0.06 LSB12); a trip at either end of the range is reported as a failure
+  let lo = -0.002
+  let hi = 0.002
   let it = 0
-  while it < 8
+  while it < 7
     let mid = (lo + hi)/2
     alter vt dc = mid
-    tran 0.05n 50n
+    tran 0.05n 23n
     let vo = v(cmp)[length(v(cmp))-1]
-    if time[length(time)-1] < 49e-9
+    if time[length(time)-1] < 22.9e-9
       let nfail = nfail + 1
     end
     set vos = "$&vo"
@@ -171,6 +171,12 @@ while ic < ncfg
     let it = it + 1
   end
   let tv = (lo + hi)/2
+  if lo < -0.00199 
+    let nfail = nfail + 1
+  end
+  if hi > 0.00199
+    let nfail = nfail + 1
+  end
   echo "trip$&ic = $&tv"
   let ic = ic + 1
 end

@@ -14,17 +14,16 @@ rinp vinp_s vinp 100
 vinn vinn_s 0 0.5
 rinn vinn_s vinn 100
 
-* The load: until the 12-bit array pl12_cdac exists, the 10-bit core's leaves wired as pl_core wires
-* them, with pl12_rstring in place of its two strings: the extracted pl_cdac puts the same Cx and
-* wiring on xp and xn as pl12_cdac will, in series with the array, the sampler in hold and the
-* comparator in reset on the top plates.
+* The load: the leaves of pl12_core wired as it wires them: the extracted pl12_cdac's Cx and wiring on
+* xp and xn, in series with the array (r at 0), the sampler in hold and the comparator in reset on the
+* top plates.
 xsamp vinp vinn topp topn vmid smp bst cal vdd 0 pl_sampler
-xcdac topp topn b3 0 0 0 xp xn vrefp vrefn vdd 0 pl_cdac
+xcdac topp topn b3 0 0 0 0 xp xn vrefp vrefn vdd 0 pl12_cdac
 xstr vrefp vrefn
 + sm0 sm1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sm16 sm17 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + sl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sl16 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + xp xn vmid vdd 0 pl12_rstring
-xcomp topp topn 0 trim4 0 0 0 0 0 cmp cmpn rdy vdd 0 pl_comp
+xcomp topp topn 0 trim4 0 0 0 0 0 0 cmp cmpn rdy vdd 0 pl_comp
 vt4 trim4 0 {vdd}
 
 * sample a zero input (track 10..110 ns, boost from 46 ns), then hold in the sampling state, b = 1000;
