@@ -1,11 +1,19 @@
 # paced-ladder
 
-paced-ladder is a 10-bit, 2 MS/s differential SAR ADC macro for the general-purpose analog input of a
-microcontroller, on IHP SG13G2 (sg13_lv devices, VDD 1.08 to 1.32 V, -40 to 85 C). It converts a
-+-1.0 V differential input at a 0.5 V common mode against references of 1.0 V and 0 V (1 LSB =
-1.953 mV), takes 14 cycles of a 28 MHz clock per sample, and trims its own comparator offset at
-power-up. The analog core is hand-written SPICE; the controller is synthesisable SystemVerilog; the
-capacitor array is drawn by a short KLayout script.
+paced-ladder is SAR ADC IP for the general-purpose analog input of a microcontroller, on IHP SG13G2
+(sg13_lv devices, VDD 1.08 to 1.32 V, -40 to 85 C), in two macros that share their sampler, comparator
+and drawing script:
+
+- **the 10-bit macro** (pl_core with pl_ctrl): 10 bits at 2 MS/s, 14 cycles of a 28 MHz clock per
+  sample, its comparator offset trimmed at power-up; signed off (SIGNOFF PASS, section Results);
+- **the 12-bit macro** (pl12_core with pl12_ctrl, section The 12-bit macro): 12 bits at 1.474 MS/s, 19
+  cycles per sample, a redundant half unit a side, 10-bit strings of quarter-LSB12 steps, and the MSB
+  capacitor weights measured at power-up and corrected digitally; built at the typical corner, its
+  corners, model parameters, SNDR, flow and datasheet section still open (`signoff/pending`).
+
+Both convert a +-1.0 V differential input at a 0.5 V common mode against references of 1.0 V and 0 V
+(1 LSB = 1.953 mV, 1 LSB12 = 0.488 mV). The analog cores are hand-written SPICE; the controllers are
+synthesisable SystemVerilog; the capacitor arrays are drawn by a short KLayout script.
 
 The binding specification is kept outside this repository (the paced-ladder specification, sections
 1 to 3); its locked rows are copied in `signoff/paced_ladder.limits.toml` and
@@ -48,6 +56,57 @@ Results). The six DC inputs (+-0.90 V) and the -1 dBFS tone (0.891 V peak) stay 
 | `signoff/` | the sign-off configurations (`paced_ladder.toml`: every locked row; `pl_cdac.toml`: the drawn array), the locked limits, and `pending` (every open item) |
 | `sweeps/` | configurations run once outside CI by make targets (corner crossings, solver reference, linearity on the model) |
 | `doc/` | the datasheet (`datasheet.md`) and its plots, design-review table with the CPU-minutes of each bench, crossing, mismatch, linearity and solver notes, failure notes (`doc/failures/`), layout picture |
+
+## The 12-bit macro (pl12)
+
+```
+ VINP/VINN --[pl_sampler]-- topp/topn --+--> pl_comp (quiet setting in every string and calibration decision) --> cmp, rdy
+ pl12_cdac a side: 8Cu 4Cu 2Cu 1Cu, r = Cu/2 (redundant), Cx = Cu, dummy ring;  b[3:0], r  <--+
+ Cx_P <- xp, Cx_N <- xn <- pl12_rstring: two 10-bit strings (5 + 5), one set of select drivers <--+ sm[32:0], sl[32:0]
+ pl12_ctrl (28 MHz): offset trim (pl_offcal, 7 votes a step), weight calibration (NPAIRS pairs a weight),
+   SAR register (b3, b2, b1, b0, r normal; ten string bits quiet), string decoder, digital correction
+   --> dout[11:0], drdy, cal_done; factors (weights, trim) read out and written back through caddr/cdin/cdout
+```
+
+| Path | What |
+|---|---|
+| `design/pl12_core.spice` | the 12-bit analog core: pl_sampler, pl12_cdac, pl12_rstring, pl_comp |
+| `design/pl12_cdac.spice`, `layout/pl_cdac.py` | pl_cdac's array plus one redundant half unit r a side with its driver, drawn as the script's second top cell (`build/layout/pl12_cdac.gds`) |
+| `design/pl12_rstring.spice` | both 10-bit strings (32 Rm, 32 Rs each, the sub direction reversing on every main segment) with one set of gate drivers for the select lines they share |
+| `design/pl_comp.spice` | the comparator with its quiet pin (the 10-bit core ties it off): a quiet node a side with a scaled copy of the trim banks |
+| `rtl/pl12_ctrl.sv`, `rtl/pl12_strdec.sv` | the 12-bit controller (parameter NPAIRS: 8 in the product, 1 in the transistor run) and its string decoder |
+| `rtl/pl12_model.sv` | the first real-number model of the 12-bit core (linear array and ideal strings, offsets, noise and decision times a setting) |
+| `benches/pl12/`, `benches/logic12/` | the 12-bit benches: dc12, power12, rstring12, settle12, comp12, cdac12_weights, and pl12_ctrl's RTL bench logic12 |
+| `signoff/pl12.toml`, `signoff/pl12_cdac.toml` | the 12-bit configuration (kind models; every row the project's own) and the drawn 12-bit array's (kind analog) |
+
+**Conversion.** Frame of 19 cycles: c0 presents the last code (drdy) and returns to the sampling state
+(b3 = 1, b2..b0 and r at 0, the string at s = 256 quarter steps, 64 LSB12); c1, c2 track boosted; c3's
+rising edge samples; c4..c8 decide b3, b2, b1, b0 and r in the comparator's normal setting with the
+string held; c9..c18 the ten string bits in the quiet setting. The output is
+dout = clip(floor(2048 + sum over b3..b0 and r of (d - d_sampling) W + (s - 256) / 4 + 1/8), 0, 4095), the
+weights W in LSB12 on the string's grid (1/32 LSB12 in the registers).
+
+**Calibration and its factors.** From the reset's release: the offset trim (45 cycles), then for r, b0,
+b1, b2, b3 in turn three cycles with cal high and the bottom plates at b_k alone, then NPAIRS pairs of
+string-only searches (b_k = 1 and the bits below at 0; b_k = 0 and every bit below at 1) in the order 1,
+0, 0, 1: W_k = W(below) + mean (s0 - s1) / 4. 940 cycles with NPAIRS = 8 (logic12), 170 with 1 (dc12).
+The factors are read out at any time on cdout (caddr 0..4: W_r, W_0 .. W_3; 5: the trim). With cal_load
+high at the reset's release the controller waits in a load state, takes writes (cwr, caddr, cdin at
+clk's rise) and starts converting when cal_load falls, with no calibration: a microcontroller keeps its
+factors across a power cycle so.
+
+**Benches.** dc12 is the one transistor run that pays for a calibration (NPAIRS = 1; the droop over a
+pair at tt is about 0.02 LSB12 by the sampler_dc bench's figures, below the 0.05 that would ask for 2);
+power12 starts from written-back factors. ngspice's d_cosim stalls with pl12_ctrl's 96 outputs in one
+instance and runs one Icarus simulation a process, so the transistor decks take the string's code out of
+the controller and decode it with the logic of pl12_strdec as XSPICE gates
+(`benches/pl12/strdec12_gates.inc`, generated by `benches/pl12/strdec12_gates.py`;
+doc/failures/dcosim-port-count.md); logic12 runs pl12_ctrl whole, decoder included.
+
+### Results of the 12-bit macro
+
+<!-- results12: begin -->
+<!-- results12: end -->
 
 ## Ports
 
