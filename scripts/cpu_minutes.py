@@ -54,13 +54,14 @@ def main():
     ap.add_argument("--run", required=True, help="words naming the run")
     ap.add_argument("--extra", action="append", default=[], metavar="NAME=MINUTES",
                     help="a step that is no bench run (the drawn array's checks), in CPU-minutes")
+    ap.add_argument("--marker", default="cpu-minutes", help="the markers' name: .. NAME: begin and .. NAME: end")
     a = ap.parse_args()
     extra = []
     for e in a.extra:
         name, _, minutes = e.partition("=")
         extra.append((name, float(minutes)))
     body = ["", "", f"From {a.run}.", ""] + table(runs(a.spec), extra) + ["", ""]
-    replace_between(a.doc, BEGIN, END, "\n".join(body))
+    replace_between(a.doc, f".. {a.marker}: begin", f".. {a.marker}: end", "\n".join(body))
 
 
 if __name__ == "__main__":
