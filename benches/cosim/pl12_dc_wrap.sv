@@ -14,7 +14,10 @@ module pl12_dc_wrap (
     output logic        quiet,
     output logic [3:0]  b,
     output logic        r,
-    output logic [9:0]  scode,
+    output logic        sm32,      // sm[32] and sm[31:0] (sm_l), sl likewise: d_cosim's Icarus bridge
+    output logic [31:0] sm_l,      // hangs on a port wider than 32 bits
+    output logic        sl32,      // (doc/failures/pl12-dcosim-port-over-32-bits.md); the deck's
+    output logic [31:0] sl_l,      // vector order is that of sm[32:0] and sl[32:0]
     output logic [4:0]  trim,
     output logic        half,
     output logic [11:0] dout,
@@ -27,12 +30,11 @@ module pl12_dc_wrap (
     // code (`search k q b_k s`) as the controller takes it, then the measured factors at cal_done
     // (`factor a value`, a = 0..4 the weights W_r .. W_3 in 1/32 LSB12, 5 the trim).
     logic [17:0] cdout;
-    // the string's code, which pl12_ctrl's decoder pl12_strdec turns into sm and sl; the bench runs that
-    // decoder in d_cosim instances of its own (benches/cosim/pl12_strdec_half.sv), since one instance
-    // with pl12_ctrl's 96 outputs stalls ngspice's d_cosim
-    assign scode = dut.sw;
+    logic [32:0] sm, sl;
+    assign {sm32, sm_l} = sm;
+    assign {sl32, sl_l} = sl;
     pl12_ctrl #(.NPAIRS(1)) dut (.clk, .rst_n, .cmp, .rdy, .cal_load(1'b0), .cwr(1'b0), .caddr(3'd0), .cdin(18'd0),
-        .cdout, .smp, .bst, .cal, .strobe, .quiet, .b, .r, .sm(), .sl(), .trim, .half, .dout, .drdy, .cal_done);
+        .cdout, .smp, .bst, .cal, .strobe, .quiet, .b, .r, .sm, .sl, .trim, .half, .dout, .drdy, .cal_done);
 
     integer fd;
     initial fd = $fopen("pl12_cal.txt", "w");

@@ -48,17 +48,14 @@ vrst rst_s 0 pwl(0 0 {trst} 0 {trst+0.5n} {vdd})
 rrst rst_s rst_a 1k
 crst rst_a 0 5f
 
-* the controller, with its string code out, decoded into sm and sl by the logic of its own decoder
-* pl12_strdec as gates (benches/pl12/strdec12_gates.inc): ngspice's d_cosim runs one Icarus simulation
-* a process, and one with pl12_ctrl's 96 outputs stalls at the first clock edge
-* (doc/failures/dcosim-port-count.md)
+* the controller (its string selects as ports of at most 32 bits: doc/failures/pl12-dcosim-port-over-32-bits.md)
 ain [clk_a rst_a cmp rdy] [clk_d rst_d cmp_d rdy_d] a2d
 .model a2d adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 actl [clk_d rst_d cmp_d rdy_d] [smp_d bst_d cal_d strobe_d quiet_d b3_d b2_d b1_d b0_d r_d
-+ s9_d s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d
++ sm32_d sm31_d sm30_d sm29_d sm28_d sm27_d sm26_d sm25_d sm24_d sm23_d sm22_d sm21_d sm20_d sm19_d sm18_d sm17_d sm16_d sm15_d sm14_d sm13_d sm12_d sm11_d sm10_d sm9_d sm8_d sm7_d sm6_d sm5_d sm4_d sm3_d sm2_d sm1_d sm0_d
++ sl32_d sl31_d sl30_d sl29_d sl28_d sl27_d sl26_d sl25_d sl24_d sl23_d sl22_d sl21_d sl20_d sl19_d sl18_d sl17_d sl16_d sl15_d sl14_d sl13_d sl12_d sl11_d sl10_d sl9_d sl8_d sl7_d sl6_d sl5_d sl4_d sl3_d sl2_d sl1_d sl0_d
 + t4_d t3_d t2_d t1_d t0_d half_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d drdy_d cdone_d] null ctl
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pl12_dc_wrap.vvp"] delay=1p
-.include $ROOT/benches/pl12/strdec12_gates.inc
 aout [smp_d bst_d cal_d strobe_d quiet_d b3_d b2_d b1_d b0_d r_d
 + sm32_d sm31_d sm30_d sm29_d sm28_d sm27_d sm26_d sm25_d sm24_d sm23_d sm22_d sm21_d sm20_d sm19_d sm18_d sm17_d sm16_d sm15_d sm14_d sm13_d sm12_d sm11_d sm10_d sm9_d sm8_d sm7_d sm6_d sm5_d sm4_d sm3_d sm2_d sm1_d sm0_d
 + sl32_d sl31_d sl30_d sl29_d sl28_d sl27_d sl26_d sl25_d sl24_d sl23_d sl22_d sl21_d sl20_d sl19_d sl18_d sl17_d sl16_d sl15_d sl14_d sl13_d sl12_d sl11_d sl10_d sl9_d sl8_d sl7_d sl6_d sl5_d sl4_d sl3_d sl2_d sl1_d sl0_d
