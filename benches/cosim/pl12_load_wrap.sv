@@ -14,8 +14,10 @@ module pl12_load_wrap (
     output logic        quiet,
     output logic [3:0]  b,
     output logic        r,
-    output logic [32:0] sm,
-    output logic [32:0] sl,
+    output logic        sm32,      // sm[32] and sm[31:0] (sm_l), sl likewise: d_cosim's Icarus bridge
+    output logic [31:0] sm_l,      // hangs on a port wider than 32 bits
+    output logic        sl32,      // (doc/failures/pl12-dcosim-port-over-32-bits.md); the deck's
+    output logic [31:0] sl_l,      // vector order is that of sm[32:0] and sl[32:0]
     output logic [4:0]  trim,
     output logic        half,
     output logic [11:0] dout,
@@ -49,6 +51,9 @@ module pl12_load_wrap (
     logic [2:0]  caddr = 3'd0;
     logic [17:0] cdin = 18'd0;
     logic [17:0] cdout;
+    logic [32:0] sm, sl;
+    assign {sm32, sm_l} = sm;
+    assign {sl32, sl_l} = sl;
     pl12_ctrl #(.NPAIRS(8)) dut (.clk, .rst_n, .cmp, .rdy, .cal_load, .cwr, .caddr, .cdin, .cdout,
         .smp, .bst, .cal, .strobe, .quiet, .b, .r, .sm, .sl, .trim, .half, .dout, .drdy, .cal_done);
 

@@ -59,6 +59,23 @@ def factors_written(run_dir):
     return want
 
 
+def tone_fit(vals):
+    """The eight codes against the tone at their sampling instants (c3's rising edge of each frame): a
+    least-squares fit of a + g sin + h cos (offset, gain and the track's phase lag); returns the fitted
+    amplitude and the largest residual in LSB12. It shows that the converter converted while its current
+    was measured; no row judges it."""
+    import numpy as np
+    need = [f"code{k}" for k in range(NFRAMES)] + ["tf0v", "tclkv", "finv"]
+    if any(k not in vals for k in need):
+        fail(f"the deck printed no {', '.join(k for k in need if k not in vals)}")
+    t = np.array([vals["tf0v"] + (FRAME * k + 3) * vals["tclkv"] for k in range(NFRAMES)])
+    w = 2 * np.pi * vals["finv"]
+    a = np.column_stack([np.ones(NFRAMES), np.sin(w * t), np.cos(w * t)])
+    c = np.array([vals[f"code{k}"] for k in range(NFRAMES)])
+    x, *_ = np.linalg.lstsq(a, c, rcond=None)
+    return float(np.hypot(x[1], x[2])), float(np.max(np.abs(c - a @ x)))
+
+
 def synthesise(run_dir):
     """pl12_ctrl's netlist from the flow's synthesis step, in a folder of this run."""
     out = os.path.join(run_dir, "synth")
@@ -218,7 +235,16 @@ def main():
     for f, what in ((rtl_vcd, "the controller dumped no activity"), (io_rec, "the controller left no record")):
         if not os.path.isfile(f) or os.path.getsize(f) == 0:
             fail(f"{os.path.basename(f)} missing: {what}")
-    factors_written(run_dir)
+    factors = factors_written(run_dir)
+    # the start as the wrapper plans it: cal_done at the 10th edge after the release, the written trim on
+    # the comparator, and drdy high at the c0 that presents frame 0's code and at frame 8's
+    if vals.get("load_cycles") != 10:
+        fail(f"cal_done after {vals.get('load_cycles')} cycles, not the load's 10")
+    if vals.get("trim_code") != factors[5]:
+        fail(f"the comparator's trim is {vals.get('trim_code')}, the written-back factor {factors[5]}")
+    if vals.get("drdy1", 0) < 0.6 or vals.get("drdy8", 0) < 0.6:
+        fail("drdy not high where frames 1 and 8 present their codes")
+    amp, resid = tone_fit(vals)
 
     t0 = time.monotonic()
     netlist = os.path.join(run_dir, "pl12_ctrl_synth.v")
@@ -273,6 +299,8 @@ def main():
     print(f"ctrl_cell_area_um2 = {area:.1f}")
     print(f"power12_post: wire load {wlm} (selection {selection} of the typical Liberty, {area:.0f} um2 of cells)",
           file=sys.stderr)
+    print(f"tone_amp_lsb12 = {amp:.1f}")
+    print(f"tone_resid_max_lsb12 = {resid:.2f}")
     print(f"i_ctrl_ua = {i_ctrl_ua:.3f}")
     print(f"ctrl_annotated_pins = {annotated}")
     print(f"ctrl_pins = {annotated + unannotated}")
