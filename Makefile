@@ -19,7 +19,7 @@ BUILD     := build
 RTL      := rtl/pl_strdec.sv rtl/pl_offcal.sv rtl/pl_ctrl.sv
 RTL12    := rtl/pl_offcal.sv rtl/pl12_strdec.sv rtl/pl12_ctrl.sv
 COSIM    := $(BUILD)/cosim/pl_ctrl.vvp $(BUILD)/cosim/ctrl_vcd.vvp $(BUILD)/cosim/cal_wrap.vvp \
-            $(BUILD)/cosim/dnl_seq.vvp $(BUILD)/cosim/pl12_dc_wrap.vvp
+            $(BUILD)/cosim/dnl_seq.vvp $(BUILD)/cosim/pl12_dc_wrap.vvp $(BUILD)/cosim/pl12_load_wrap.vvp
 GDS      := $(BUILD)/layout/pl_cdac.gds $(BUILD)/layout/pl12_cdac.gds
 CONFIGS  := $(filter-out %.limits.toml %_corners.toml,$(wildcard signoff/*.toml))
 
@@ -34,7 +34,9 @@ $(BUILD)/cosim/pl_ctrl.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s pl_ctrl -o $@ $(RTL)
 
-# the 12-bit controller's wrappers (benches/cosim/pl12_*.sv)
+# the 12-bit controller's wrappers (benches/cosim/pl12_*.sv); the power bench's takes the factors it
+# writes back from benches/pl12/factors_tt.svh
+$(BUILD)/cosim/pl12_load_wrap.vvp: benches/pl12/factors_tt.svh
 $(BUILD)/cosim/pl12_%.vvp: benches/cosim/pl12_%.sv $(RTL12)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -I benches/pl12 -s pl12_$* -o $@ $(RTL12) $< 2> $@.log || { cat $@.log; exit 1; }
