@@ -15,5 +15,10 @@ widest port is 10 bits.
 **Fix:** benches/cosim/pl12_load_wrap.sv gives each string select as two ports, sm32 and sm_l[31:0]
 (sl32, sl_l[31:0]), in the order of sm[32:0], so the deck's vector is unchanged; the one-module deck
 split the same way ran (0.24 s, the same edge). power12 cut at 600 ns then ran in 68 s with the six
-factors written and read back. benches/cosim/pl12_dc_wrap.sv has the same two ports and needs the same
-split before dc12 can run.
+factors written and read back, all 96 outputs in one d_cosim instance.
+
+The note on d_cosim's port count (dcosim-port-count.md) puts the stall on the count of outputs in one
+instance and decodes the string's code in XSPICE gates instead; that change also removed the two
+33-bit ports, which is what moved it: 33 outputs in one 33-bit port stall, 96 outputs in ports of 32
+bits or fewer run. Either form serves; the split keeps pl12_strdec, the controller's own decoder, in
+the transistor run.
