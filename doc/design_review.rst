@@ -5,7 +5,7 @@ Each finding of the reviews: the failing case, its severity, the fix or the reas
 bench, row or test that covers it with its result. R1 to R10 are the design review of the
 architecture's first version; C1 and C2 the two cases of the second review; L1 to L5 the layout and
 model review (the paced-ladder design-review record). Rows are those of ``signoff/paced_ladder.toml``
-and ``benches/blocks.toml`` (the project's own) or of the locked limits. T7 is the 10-bit part of a finding of the 12-bit plan's review (the calibration's run time). Results: the CI runs (``.ci/run``) on clean clones of commits f977625 and 3cc1f46 (2026-12-24, empty HOME: paced_ladder SIGNOFF PASS, 51 of 51 rows, pl_cdac SIGNOFF PASS, the same figures in both), the drawn array simulated from its C-only extraction in every bench that holds it, except where a row names an earlier run (the sign-off run of 0a59a09 on the first drawing) or another run.
+and ``benches/blocks.toml`` (the project's own) or of the locked limits. T1 to T13 are the 12-bit plan's two reviews and behavioural checks; T7 has a 10-bit part (the calibration's run time) and a 12-bit one. The 12-bit rows are those of ``signoff/pl12.toml`` and its fragments in ``benches/pl12/`` (the project's own), at tt; where a 12-bit part is not built yet, the row says so and names its key in ``signoff/pending``. Results: the CI runs (``.ci/run``) on clean clones of commits f977625 and 3cc1f46 (2026-12-24, empty HOME: paced_ladder SIGNOFF PASS, 51 of 51 rows, pl_cdac SIGNOFF PASS, the same figures in both), the drawn array simulated from its C-only extraction in every bench that holds it, except where a row names an earlier run (the sign-off run of 0a59a09 on the first drawing) or another run.
 
 .. list-table::
    :header-rows: 1
@@ -136,6 +136,49 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. T7 is t
        fitted there (``measure.fit_tracking``, its tests in ``tests/test_measure.py``); row
        ``model_sampler_sndr``: the model's sampler gives the sampled tone's SNDR within 0.11 dB of the
        transistors' at every corner (against 1 dB): met
+   * - T1
+     - a string step of one LSB12 leaves up to half an LSB12 of DNL at every cap-region boundary
+     - serious
+     - the 12-bit strings resolve quarter steps (10 bits, 1024 codes) and the sum is rounded to 12 bits
+     - pl12_rstring (``design/pl12_rstring.spice``); logic12's ramp with weight errors of +-1 % (case
+       ``werr_ramp_np8``, row ``logic12_bench``): DNL @WERRDNL@ LSB12 over codes 1 to 4094, no missing code, on the
+       first 12-bit model; DNL over the 30 array seeds not built yet (``pl12_dnl_seeds``)
+   * - T2
+     - the redundancy was one-sided: a cap decision that came out 1 too early left codes missing
+     - serious
+     - the string samples at 64 LSB12 and holds there until r is decided: each cap and r decision
+       tolerates about +-63 LSB12 either way
+     - ``rtl/pl12_ctrl.sv`` (the string at s = 256 until r is decided); logic12's cases ``off40p_np8``
+       and ``off40n_np8`` (+-40 LSB12 on the normal setting only): no missing code (row
+       ``logic12_bench``): met
+   * - T3
+     - a 0.12 mV comparator fits neither the half cycle nor the full scale
+     - serious
+     - quiet setting at 0.16 mV paid in time, no more input load
+     - bench ``comp12``: noise estimate 0.141 mV tt, 0.080 ss_cold, 0.187 ff_hot (row ``comp12_noise``:
+       open at ff_hot); decision for 0.1 mV 14.39 ns at ss_cold against 12 (``comp12_tdec``: open);
+       input load in reset 32.9 fF with quiet on or off, 32.7 for the 10-bit cell by the same method
+       (``comp12_cin``: open against 25, the quiet setting adds 0.2 fF); the sndr12 row not built yet
+       (``pl12_sndr``)
+   * - T4
+     - the current budget missed 250 uA
+     - serious
+     - every register group clock-gated, the controller budgeted at 80 uA, the strings at 90
+     - bench ``power12``: @POWER@; strings 83.5 uA at tt (``string12_current``: met); the comparator
+       20.4 uA at tt over a 12-bit frame (``comp12``, against 40); clock gating of pl12_ctrl not built
+       yet (``pl12_flow``)
+   * - T5
+     - the run-time budget could not hold
+     - serious
+     - one pl12 transistor run with a single calibration; a short current deck from written-back factors
+     - dc12 is the only deck that calibrates; power12 starts from written-back factors (pl12_ctrl's
+       load state); the CPU-minutes table below: @RUNTIME@
+   * - T6
+     - half-LSB12 steps still broke the DNL row on some arrays
+     - serious
+     - the 10-bit string of quarter steps, 15 decisions in a frame of 19 cycles
+     - ``rtl/pl12_ctrl.sv`` (frame of 19 cycles, 15 decisions); logic12's ramps (row ``logic12_bench``):
+       as T1; 30 seeds not built yet (``pl12_dnl_seeds``)
    * - T7
      - the offset trim took 15 strobes a step (85 cycles): 83 % of the cal deck and half of every dc
        and power deck, and the 10-bit suite alone past its run-time budget
@@ -149,6 +192,56 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. T7 is t
        ``cal_offset`` within +-0.31 LSB, as with 15 votes; the CPU-minutes table: cal 90.8 run-minutes
        for 33 runs (2.75 a seed), the suite 204.5 against 190 (CI of 3cc1f46; 82.3 and 185.1 in the CI
        of f977625, the same decks): open
+   * - T7 (12-bit)
+     - (12-bit part) the product's calibration in transistors would cost about 90 run-minutes
+     - serious
+     - NPAIRS a parameter of pl12_ctrl: 8 in the product, 1 in the transistor run
+     - row ``logic12_cal_cycles``: 940 cycles at NPAIRS = 8 against 1024 (met); dc12 at NPAIRS = 1:
+       @CALCYC@ cycles; NPAIRS = 1 since the hold droop over a pair at tt is about 0.02 LSB12
+       (sampler_dc at tt, droop_rev 0.0020 LSB over 360 ns, times 4 and 786/360), below 0.05
+   * - T8
+     - a measured weight holds the comparator's kick as well as the capacitors
+     - serious
+     - the weight row's reference is the charge run's difference plus a kick deck's
+     - bench ``dc12`` prints each weight's reference in its two parts (``dw_charge_*``, from the array
+       alone in the same run, and ``dw_kick_*``, from ``benches/pl12/kick12.sp`` in the search's own
+       configurations): @KICK@; the 12-bit model's kick per configuration not built yet
+       (``pl12_model_params``)
+   * - T9
+     - the comparator's setting changed inside the string search, which has no redundancy
+     - serious
+     - every string decision and every calibration decision quiet, the cap and r decisions normal
+     - ``rtl/pl12_ctrl.sv`` (quiet changes at clk's fall before c4 and c9); logic12's case ``set1_np8``
+       (a setting offset of 1 LSB12 on every normal decision, weight errors of +-1 %): @SET1DNL@, no missing code
+       (row ``logic12_bench``); comp12's trim gain quiet against normal 0.953 at tt
+       (``comp12_trim_gain``: met)
+   * - T10
+     - the code range had no margin at the bottom
+     - serious
+     - the string samples at 64 LSB12 and the output takes (s - 256) / 4
+     - logic12's case ``msb_low_np8`` (b3's weight 1 % low): every code 0 to 4095 present (row
+       ``logic12_bench``): met
+   * - T11
+     - the output's rounding constant put the middle transition half an LSB12 low
+     - moderate
+     - floor(raw + 1/8)
+     - logic12's cases ``ideal_np8`` and ``ideal_np1``: every one of the 4096 codes at its input's
+       centre exactly, and the 2047/2048 transition between -0.01 and +0.01 LSB12 (row
+       ``logic12_bench``): met
+   * - T12
+     - the pl12 run cost was understated about twofold
+     - serious
+     - one set of gate drivers for the select lines that both strings share
+     - ``design/pl12_rstring.spice``: 488 transistors for both strings (264 in the shared drivers);
+       pl12_core about 680; the dc12 transient still costs about 6.5 run-minutes a simulated
+       microsecond (the kick deck's 23 ns transients at 9 s each, and the dc12 run): @RUNTIME@
+   * - T13
+     - the weight row compared a quarter-step code with a reference off the grid
+     - moderate
+     - the codes go through the string's tap table of the same corner; s0 within one code of its
+       prediction
+     - row ``dc12_weights_grid`` (the tap table from ``benches/pl12/rstring12.sp`` run inside dc12):
+       @GRID@
 
 CPU-minutes of each bench (R10)
 -------------------------------
@@ -187,3 +280,14 @@ whole suite    132        204.5
 ============  ====  ===========  =========
 
 .. cpu-minutes: end
+
+CPU-minutes of the 12-bit benches
+---------------------------------
+
+The same count for ``signoff/pl12.toml`` (its planted fault's rerun of logic12 included under logic12
+when the run lists it) and ``signoff/pl12_cdac.toml``. The architecture's budgets (section The 12-bit
+version, sign-off run time, finding T12): dc12 at most 35 run-minutes, power12 at most 16, the 12-bit
+benches at most 65, both macros at most 250.
+
+.. cpu-minutes-12: begin
+.. cpu-minutes-12: end

@@ -24,6 +24,13 @@ linearity` on a clean clone of the same commit (the model at the three corners, 
 1.2 V, 27 C), ss_cold (slow, 1.08 V, -40 C, worst-case passives), ff_hot (fast, 1.32 V, 85 C,
 best-case passives); the references are 1.0 V and 0 V at every corner.
 
+Since the SO run, pl_comp has one more pin, quiet, for the 12-bit macro; the 10-bit core ties it to vss.
+Its series switches add about 2 fF to the integrating nodes: at tt the trim step moves from 1.69 to
+1.63 mV and the decision for 1 mV from 1.66 to 1.72 ns (`signoff sim signoff/paced_ladder.toml comp
+--corner tt` before and after the change). The figures below are the SO run's; the README's results
+table holds the 10-bit rows as the CI run of the changed comparator gives them. The 12-bit macro has no
+section here yet (`signoff/pending`, pl12_datasheet).
+
 ## Pins
 
 | Pin | Direction | Function |
