@@ -5,7 +5,7 @@ Each finding of the reviews: the failing case, its severity, the fix or the reas
 bench, row or test that covers it with its result. R1 to R10 are the design review of the
 architecture's first version; C1 and C2 the two cases of the second review; L1 to L5 the layout and
 model review (the paced-ladder design-review record). Rows are those of ``signoff/paced_ladder.toml``
-and ``benches/blocks.toml`` (the project's own) or of the locked limits. T1 to T13 are the 12-bit plan's two reviews and behavioural checks; T7 has a 10-bit part (the calibration's run time) and a 12-bit one. The 12-bit rows are those of ``signoff/pl12.toml`` and its fragments in ``benches/pl12/`` (the project's own), at tt; where a 12-bit part is not built yet, the row says so and names its key in ``signoff/pending``. Results: the CI runs (``.ci/run``) on clean clones of commits f977625 and 3cc1f46 (2026-12-24, empty HOME: paced_ladder SIGNOFF PASS, 51 of 51 rows, pl_cdac SIGNOFF PASS, the same figures in both), the drawn array simulated from its C-only extraction in every bench that holds it, except where a row names an earlier run (the sign-off run of 0a59a09 on the first drawing) or another run.
+and ``benches/blocks.toml`` (the project's own) or of the locked limits. T1 to T13 are the 12-bit plan's two reviews and behavioural checks; T7 has a 10-bit part (the calibration's run time) and a 12-bit one. The 12-bit rows are those of ``signoff/pl12.toml`` and its fragments in ``benches/pl12/`` (the project's own), at tt; where a 12-bit part is not built yet, the row says so and names its key in ``signoff/pending``. Results: the CI runs (``.ci/run``) on clean clones of commits f977625 and 3cc1f46 (2026-12-24, empty HOME: paced_ladder SIGNOFF PASS, 51 of 51 rows, pl_cdac SIGNOFF PASS, the same figures in both) and, for the 12-bit rows and the run times, of ff2601c (paced_ladder SIGNOFF PASS again, 51 of 51, with the comparator's quiet pin tied off), the drawn array simulated from its C-only extraction in every bench that holds it, except where a row names an earlier run (the sign-off run of 0a59a09 on the first drawing) or another run.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. T1 to T
      - the run-time budget covered one transient, not the suite
      - moderate
      - budgets for the whole-converter transient, the cal seeds and the suite
-     - the CPU-minutes table below: with the calibration at 7 votes a step (T7) the suite took 204.5 run-minutes against the architecture's bar of 190 and a cal seed 2.75 against about 2.6 (CI of 3cc1f46, the table below); the CI of f977625, with the same decks and figures, took 185.1 and 2.49: every bench about 10 % faster, the machine's speed between runs (open in ``signoff/pending``: budget_runtime_suite, budget_runtime_cal_seed); the power bench 9.4 (7.9) against the architecture's 7 (budget_runtime_power)
+     - the CPU-minutes table below: with the calibration at 7 votes a step (T7) the suite took 209.5 run-minutes against the architecture's bar of 190 and a cal seed 2.67 against about 2.6 (CI of ff2601c, the table below, with the comparator's quiet pin tied off); the CIs of 3cc1f46 and f977625, with the same decks, took 204.5 and 185.1: the machine's speed between runs moves every bench by about 10 % (open in ``signoff/pending``: budget_runtime_suite, budget_runtime_cal_seed); the power bench 9.2 (9.4, 7.9) against the architecture's 7 (budget_runtime_power)
    * - C1
      - the boosted sampler overstressed the gate oxide at the start of tracking (about 2.2 V)
      - serious
@@ -189,9 +189,9 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. T1 to T
      - the RTL bench's vote cases at 7 votes (splits of 3 and 4 of 7 with the model's noise on, steps
        with no ready; 145 steps checked, 13 split; planted faults caught); rows ``cal_cycles_7votes``
        and ``cal_cycles_7votes_seeds`` (at most 48): 45 cycles at every corner and over the 30 seeds;
-       ``cal_offset`` within +-0.31 LSB, as with 15 votes; the CPU-minutes table: cal 90.8 run-minutes
-       for 33 runs (2.75 a seed), the suite 204.5 against 190 (CI of 3cc1f46; 82.3 and 185.1 in the CI
-       of f977625, the same decks): open
+       ``cal_offset`` within +-0.31 LSB, as with 15 votes; the CPU-minutes table: cal 88.1 run-minutes
+       for 33 runs (2.67 a seed), the suite 209.5 against 190 (CI of ff2601c; 204.5 and 185.1 in the CIs
+       of 3cc1f46 and f977625, the same decks): open
    * - T7 (12-bit)
      - (12-bit part) the product's calibration in transistors would cost about 90 run-minutes
      - serious
@@ -255,28 +255,28 @@ its bar 190.
 
 .. cpu-minutes: begin
 
-From the CI run (.ci/run) on a clean clone of commit 3cc1f46, 2026-12-24, empty HOME, 8 workers on 8 cores, 1712 s of wall time; paced_ladder SIGNOFF PASS (51 of 51 rows, 3 of 3 faults), pl_cdac SIGNOFF PASS.
+From the CI run (.ci/run) on a clean clone of commit ff2601c, 2026-12-24, empty HOME, 8 workers on 8 cores: signoff run signoff/paced_ladder.toml.
 
 ============  ====  ===========  =========
 Bench         Runs  CPU-minutes  Longest
 ============  ====  ===========  =========
-cal             33         90.8       3.12
-dc               6         59.8      13.15
-sndr             3         19.3       6.50
-power            1          9.4       9.38
-comp             3          5.0       1.75
-comp_vos        33          4.8       0.18
-sampler          3          3.9       1.39
-dnl              3          3.2       1.17
-cdac_weights    30          1.9       0.09
-sampler_dc       3          1.8       0.67
+cal             33         88.1       3.11
+dc               6         63.9      14.60
+sndr             3         20.2       6.86
+power            1          9.2       9.24
+comp             3          6.4       2.21
+comp_vos        33          5.8       0.23
+sampler          3          3.9       1.37
+dnl              3          3.7       1.27
+sampler_dc       3          1.8       0.65
+cdac_weights    30          1.7       0.08
 flow             1          1.7       1.73
-settle           3          1.4       0.48
-cp               3          1.2       0.39
-cdac             3          0.1       0.04
-rstring          3          0.1       0.03
+settle           3          1.6       0.55
+cp               3          1.1       0.36
+cdac             3          0.2       0.08
+rstring          3          0.1       0.02
 logic            1          0.0       0.01
-whole suite    132        204.5
+whole suite    132        209.5
 ============  ====  ===========  =========
 
 .. cpu-minutes: end
