@@ -141,8 +141,8 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. T1 to T
      - serious
      - the 12-bit strings resolve quarter steps (10 bits, 1024 codes) and the sum is rounded to 12 bits
      - pl12_rstring (``design/pl12_rstring.spice``); logic12's ramp with weight errors of +-1 % (case
-       ``werr_ramp_np8``, row ``logic12_bench``): DNL @WERRDNL@ LSB12 over codes 1 to 4094, no missing code, on the
-       first 12-bit model; DNL over the 30 array seeds not built yet (``pl12_dnl_seeds``)
+       ``werr_ramp_np8``, row ``logic12_bench``): DNL -0.125 to +0.125 LSB12 over codes 1 to 4094 (8 points a code),
+       no missing code, on the first 12-bit model; 20,556 checks, 0 failed (CI of ff2601c); DNL over the 30 array seeds not built yet (``pl12_dnl_seeds``)
    * - T2
      - the redundancy was one-sided: a cap decision that came out 1 too early left codes missing
      - serious
@@ -197,7 +197,7 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. T1 to T
      - serious
      - NPAIRS a parameter of pl12_ctrl: 8 in the product, 1 in the transistor run
      - row ``logic12_cal_cycles``: 940 cycles at NPAIRS = 8 against 1024 (met); dc12 at NPAIRS = 1:
-       @CALCYC@ cycles; NPAIRS = 1 since the hold droop over a pair at tt is about 0.02 LSB12
+       170 cycles; NPAIRS = 1 since the hold droop over a pair at tt is about 0.02 LSB12
        (sampler_dc at tt, droop_rev 0.0020 LSB over 360 ns, times 4 and 786/360), below 0.05
    * - T8
      - a measured weight holds the comparator's kick as well as the capacitors
@@ -212,7 +212,7 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. T1 to T
      - serious
      - every string decision and every calibration decision quiet, the cap and r decisions normal
      - ``rtl/pl12_ctrl.sv`` (quiet changes at clk's fall before c4 and c9); logic12's case ``set1_np8``
-       (a setting offset of 1 LSB12 on every normal decision, weight errors of +-1 %): @SET1DNL@, no missing code
+       (a setting offset of 1 LSB12 on every normal decision, weight errors of +-1 %): DNL -0.250 to 0.000 LSB12 (4 points a code), no missing code
        (row ``logic12_bench``); comp12's trim gain quiet against normal 0.953 at tt
        (``comp12_trim_gain``: met)
    * - T10

@@ -9,6 +9,7 @@ import tomllib
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 BLOCKS = ("pl_sampler", "pl_rstring", "pl_comp")
+BLOCKS12 = ("pl_sampler", "pl12_rstring", "pl_comp")
 
 
 def load_config(path, seen=None):
@@ -38,7 +39,7 @@ def view_of(bench, layouts, figure):
     """Which view of each block a bench simulates: read from the cells its deck instantiates, or for
     a command bench from the cells it lists (the model's figures say so)."""
     if "command" in bench:
-        if bench["name"] == "logic":
+        if bench["name"] in ("logic", "logic12"):
             return "RTL"
         if bench["name"] == "flow":
             return "routed controller"
@@ -48,12 +49,18 @@ def view_of(bench, layouts, figure):
             raise SystemExit(f"results_table: command bench {bench['name']} lists no cell and has no view")
     else:
         deck = re.sub(r"\n\+", " ", open(bench["deck"]).read())
-        used = set(re.findall(r"^\s*x\S*\s[^\n]*?\b(pl_\w+)\s*$", deck, re.M | re.I))
+        used = set(re.findall(r"^\s*x\S*\s[^\n]*?\b(pl(?:12)?_\w+)\s*$", deck, re.M | re.I))
         if "pl_core" in used:
             used |= {"pl_cdac", *BLOCKS}
+        if "pl12_core" in used:
+            used |= {"pl12_cdac", *BLOCKS12}
         if not used:
             raise SystemExit(f"results_table: no pl_ cell is instantiated in {bench['deck']}")
     cells = blocks_view(used, layouts)
+    if "post" in bench and "power12" in bench["name"] and figure.split(".")[1] in ("i_ctrl_ua", "ctrl_annotated_pct"):
+        return "synthesised controller (gate-level activity)"
+    if figure.split(".")[0] == "power12" and figure.split(".")[1] == "i_total_ua":
+        return cells + ", plus the synthesised controller"
     if figure in MODEL:
         return f"model (parameters from {cells})"
     if figure in AGAINST:
@@ -63,7 +70,7 @@ def view_of(bench, layouts, figure):
 
 def blocks_view(used, layouts):
     drawn = sorted(c for c in used if c in layouts)
-    rest = sorted(c for c in used if c not in layouts and c != "pl_core")
+    rest = sorted(c for c in used if c not in layouts and c not in ("pl_core", "pl12_core"))
     if drawn and rest:
         return "extracted " + ", ".join(drawn) + "; schematic " + ", ".join(rest)
     if drawn:
