@@ -290,4 +290,20 @@ version, sign-off run time, finding T12): dc12 at most 35 run-minutes, power12 a
 benches at most 65, both macros at most 250.
 
 .. cpu-minutes-12: begin
+
+From the same CI run of ff2601c: signoff run signoff/pl12.toml (its planted fault's rerun of logic12 not counted, as the 10-bit faults are not).
+
+==============  ====  ===========  =========
+Bench           Runs  CPU-minutes  Longest
+==============  ====  ===========  =========
+dc12               1         47.5      47.53
+rstring12         31         23.9       0.89
+power12            1         19.7      19.74
+comp12             3         17.2       5.78
+logic12            1          7.1       7.14
+settle12           2          4.9       2.60
+cdac12_weights     1          0.1       0.11
+whole suite       40        120.5
+==============  ====  ===========  =========
+
 .. cpu-minutes-12: end
