@@ -164,7 +164,7 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. T1 to T
      - the current budget missed 250 uA
      - serious
      - every register group clock-gated, the controller budgeted at 80 uA, the strings at 90
-     - bench ``power12``: @POWER@; strings 83.5 uA at tt (``string12_current``: met); the comparator
+     - bench ``power12``: analog 108.2 uA (row ``power12_analog``: met against 151), the controller 376.4 uA from its synthesised netlist's gate-level activity (100 % of pins annotated; ``power12_ctrl``: open against 80), 484.6 uA in all (``power12_current``: open against 250; CI of ff2601c); strings 83.5 uA at tt (``string12_current``: met); the comparator
        20.4 uA at tt over a 12-bit frame (``comp12``, against 40); clock gating of pl12_ctrl not built
        yet (``pl12_flow``)
    * - T5
@@ -172,7 +172,7 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. T1 to T
      - serious
      - one pl12 transistor run with a single calibration; a short current deck from written-back factors
      - dc12 is the only deck that calibrates; power12 starts from written-back factors (pl12_ctrl's
-       load state); the CPU-minutes table below: @RUNTIME@
+       load state); the CPU-minutes table below: dc12 47.5 run-minutes against 35, power12 19.7 against 16, the 12-bit benches 120.5 against 65, both macros 330.1 against 250 (CI of ff2601c; open: budget_runtime_pl12)
    * - T6
      - half-LSB12 steps still broke the DNL row on some arrays
      - serious
@@ -205,7 +205,7 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. T1 to T
      - the weight row's reference is the charge run's difference plus a kick deck's
      - bench ``dc12`` prints each weight's reference in its two parts (``dw_charge_*``, from the array
        alone in the same run, and ``dw_kick_*``, from ``benches/pl12/kick12.sp`` in the search's own
-       configurations): @KICK@; the 12-bit model's kick per configuration not built yet
+       configurations): in LSB12, charge part + kick part: r 128.97 + -0.14, b0 127.03 + -0.07, b1 127.11 + -0.07, b2 127.03 + -0.07, b3 127.03 + -0.07 (CI of ff2601c); the 12-bit model's kick per configuration not built yet
        (``pl12_model_params``)
    * - T9
      - the comparator's setting changed inside the string search, which has no redundancy
@@ -234,14 +234,14 @@ and ``benches/blocks.toml`` (the project's own) or of the locked limits. T1 to T
      - one set of gate drivers for the select lines that both strings share
      - ``design/pl12_rstring.spice``: 488 transistors for both strings (264 in the shared drivers);
        pl12_core about 680; the dc12 transient still costs about 6.5 run-minutes a simulated
-       microsecond (the kick deck's 23 ns transients at 9 s each, and the dc12 run): @RUNTIME@
+       microsecond (the kick deck's 23 ns transients at 9 s each, and the dc12 run): dc12 47.5 run-minutes against 35, power12 19.7 against 16, the 12-bit benches 120.5 against 65, both macros 330.1 against 250 (CI of ff2601c; open: budget_runtime_pl12)
    * - T13
      - the weight row compared a quarter-step code with a reference off the grid
      - moderate
      - the codes go through the string's tap table of the same corner; s0 within one code of its
        prediction
      - row ``dc12_weights_grid`` (the tap table from ``benches/pl12/rstring12.sp`` run inside dc12):
-       @GRID@
+       met: s0 against its prediction r +1, b0 +1, b1 +1, b2 +1, b3 +0 codes (largest 1, at most 1); s1 = 255, 255, 255, 255, 255, s0 = 771, 764, 764, 764, 763 (CI of ff2601c)
 
 CPU-minutes of each bench (R10)
 -------------------------------
